@@ -1,0 +1,26 @@
+* supplies, clock, power-down, references and stream loads shared by the loop benches
+* clk rises at 20 us and every 20 us after; pd falls at 15 us, so period 1 starts at 20 us
+
+vsupply vdd 0 {vdd}
+vcoresupply vcore 0 {vcore}
+vtrim trim_on 0 {vdd}
+
+vclk clk_drive 0 pulse(0 {vdd} 20u 20n 20n 9.98u 20u)
+rclk clk_drive clk 1k
+vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
+rpd pd_drive pd 1k
+
+vvref vref_drive 0 0.2
+rvref vref_drive vref 10k
+cvref vref 0 100p
+
+vwe we_drive 0 0.4
+rwe we_drive we 10k
+cwe we 0 100n
+
+xdut vdd 0 vcore re vref ce clk pd trim_on 0 0 0 0 0 trim_on 0 0 0 0 0 dn_c up_c clk_c hydep
+vce ce cell_ce 0
+
+xload_dn dn_c vcore 0 stream_load
+xload_up up_c vcore 0 stream_load
+xload_clk clk_c vcore 0 stream_load
