@@ -29,6 +29,14 @@ def header(corner, seed=None, vdd=None, vcore=None):
     ]) + "\n"
 
 
+def absolute(line, folder):
+    """Point a relative .include at the deck's own folder, as the sign-off resolves it."""
+    words = line.split()
+    if len(words) == 2 and words[0].lower() in (".include", ".inc") and not words[1].startswith("/"):
+        return f"{words[0]} {(folder / words[1].strip(chr(34))).resolve()}"
+    return line
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck", type=Path)
@@ -41,7 +49,8 @@ def main():
     root = Path(__file__).resolve().parent.parent
     folder = arguments.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    lines = arguments.deck.read_text().replace("$ROOT", str(root)).split("\n")
+    lines = [absolute(line, arguments.deck.resolve().parent)
+             for line in arguments.deck.read_text().replace("$ROOT", str(root)).split("\n")]
     body = "\n".join(lines[1:])
     (folder / "deck.sp").write_text(f"{lines[0]}\n{header(arguments.corner, arguments.seed, arguments.vdd, arguments.vcore)}{body}\n")
     (folder / ".spiceinit").write_text(spiceinit() + f"setcs sourcepath = ( $sourcepath '{root}' )\n")

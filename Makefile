@@ -1,0 +1,22 @@
+BENCH ?= reg
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all tables bench test signoff pending
+
+all: test signoff
+
+tables:
+	cd sizing && $(PYTHON) mos_tables.py && $(PYTHON) unit_curves.py && $(PYTHON) gate_delays.py
+
+bench:
+	signoff sim signoff/hydep.toml $(BENCH) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/hydep.toml
+
+pending:
+	@cat signoff/pending

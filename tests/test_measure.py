@@ -1,0 +1,293 @@
+"""Known-answer tests of the measurement code, on waveform tables written here in the form of ngspice's wrdata."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import fullscale, loop, offset, reg, report, signals, stability, startup, waves
+from measure.loopbench import NAMES as LOOP_NAMES
+
+CASES = Path(__file__).parent / "cases"
+PERIOD, RELEASE, FIRST_EDGE, STEP = 20e-6, 15e-6, 20e-6, 0.1e-6
+
+
+def write_table(folder, columns, log="clean.log"):
+    folder.mkdir(parents=True, exist_ok=True)
+    names = list(columns)
+    with open(folder / "wave.txt", "w") as table:
+        table.write(" ".join(names) + "\n")
+        np.savetxt(table, np.column_stack([columns[name] for name in names]), fmt="%.9e")
+    (folder / "run.log").write_text((CASES / log).read_text())
+    return folder
+
+
+def clock_grid(periods):
+    time = np.arange(0, FIRST_EDGE + (periods + 1) * PERIOD + STEP / 2, STEP)
+    phase = np.mod(time - FIRST_EDGE, PERIOD)
+    clock = np.where((time >= FIRST_EDGE) & (phase < PERIOD / 2), 0.6, 0.0)
+    return time, clock
+
+
+def per_period(time, values, default=0.0, delay=0.5e-6):
+    """Expand one value per period (period 1 from the first edge) to samples, changing delay after each edge."""
+    index = np.floor((time - FIRST_EDGE - delay) / PERIOD).astype(int)
+    expanded = np.full(time.shape, default, dtype=float)
+    inside = (index >= 0) & (index < len(values))
+    expanded[inside] = np.asarray(values, dtype=float)[index[inside]]
+    return expanded
+
+
+def packet_current(time, codes, peak=250e-9, width=15e-6):
+    """CE current: a sink packet is negative, a source packet positive, from 1 us after the edge."""
+    sign = [-1 if code == "down" else 1 if code == "up" else 0 for code in codes]
+    phase = np.mod(time - FIRST_EDGE, PERIOD)
+    inside = (phase >= 1e-6) & (phase < 1e-6 + width)
+    return peak * per_period(time, sign, delay=0) * inside
+
+
+def loop_table(folder, codes, vre, holds=None, vdd_na=50.0, core_na=10.0, log="clean.log"):
+    time, clock = clock_grid(len(codes))
+    ce = packet_current(time, codes)
+    holds = holds or ["none"] * len(codes)
+    columns = {
+        "time": time,
+        "v(clk)": clock,
+        "v(pd)": np.where(time < RELEASE, 0.6, 0.0),
+        "v(re)": vre(time),
+        "v(we)": 0.4 - 5e-5 * (ce != 0),
+        "v(dn_c)": 1.2 * per_period(time, [code == "down" for code in codes]),
+        "v(up_c)": 1.2 * per_period(time, [code == "up" for code in codes]),
+        "i(vce)": ce,
+        "v(vdd)": np.full(time.shape, 0.6),
+        "v(vcore)": np.full(time.shape, 1.2),
+        "i(vsupply)": -(vdd_na * 1e-9 + ce.clip(min=0)),
+        "i(vcoresupply)": np.full(time.shape, -core_na * 1e-9),
+        "v(xdut.hold_hi)": 0.6 * per_period(time, [hold == "hi" for hold in holds]),
+        "v(xdut.hold_lo)": 0.6 * per_period(time, [hold == "lo" for hold in holds]),
+    }
+    return write_table(folder, columns, log)
+
+
+def regulation_codes(count, every=3):
+    return ["down" if number % every == 0 else "none" for number in range(1, count + 1)]
+
+
+def sine(mean, amplitude, periods_per_cycle=4):
+    return lambda time: mean + amplitude * np.sin(2 * np.pi * (time - FIRST_EDGE) / (periods_per_cycle * PERIOD))
+
+
+# signals
+
+def test_crossings_tell_rising_from_falling():
+    time = np.linspace(0, 4, 401)
+    triangle = 1 - np.abs(time - 2)
+    assert signals.crossings(time, triangle, 0.5, rising=True) == pytest.approx([1.5])
+    assert signals.crossings(time, triangle, 0.5, rising=False) == pytest.approx([2.5])
+
+
+def test_integral_of_a_ramp_with_interpolated_ends():
+    time = np.linspace(0, 1, 11)
+    assert signals.integral(time, 2 * time, 0.25, 0.75) == pytest.approx(0.5)
+    with pytest.raises(waves.MeasureError):
+        signals.integral(time, time, 0.5, 1.5)
+
+
+# reading a run
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        waves.load(tmp_path / "wave.txt", ["v(clk)"])
+
+
+def test_garbled_table_fails():
+    with pytest.raises(waves.MeasureError):
+        waves.load(CASES / "garbled_wave.txt", ["v(clk)"])
+
+
+def test_short_row_fails():
+    with pytest.raises(waves.MeasureError):
+        waves.load(CASES / "short_wave.txt", ["v(clk)"])
+
+
+def test_missing_vector_fails(tmp_path):
+    time, clock = clock_grid(3)
+    write_table(tmp_path, {"time": time, "v(clk)": clock})
+    with pytest.raises(waves.MeasureError, match="no vector"):
+        waves.load(tmp_path / "wave.txt", ["v(clk)", "v(re)"])
+
+
+def test_transient_operating_point_fails():
+    with pytest.raises(waves.MeasureError, match="transient"):
+        waves.check_log(CASES / "transient_op.log")
+    assert "Initial Transient Solution" in waves.check_log(CASES / "clean.log")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        waves.check_log(tmp_path / "run.log")
+
+
+def test_failed_measurement_exits_nonzero(capsys):
+    def broken():
+        raise waves.MeasureError("no waveform table")
+    with pytest.raises(SystemExit) as stop:
+        report.main(broken)
+    assert stop.value.code == 1
+    assert "=" not in capsys.readouterr().out
+
+
+# periods and codes
+
+def test_periods_count_from_release(tmp_path):
+    codes = regulation_codes(30)
+    data = waves.load(loop_table(tmp_path, codes, sine(0.2, 0.0)) / "wave.txt", LOOP_NAMES)
+    periods = loop.Periods.from_edge(data, "v(pd)", rising=False)
+    assert len(periods) == 30
+    assert periods.period == pytest.approx(PERIOD, rel=1e-3)
+    assert periods.span(1, 1) == pytest.approx((FIRST_EDGE, FIRST_EDGE + PERIOD), abs=STEP)
+    with pytest.raises(waves.MeasureError):
+        periods.span(1, 31)
+
+
+def test_stream_codes_and_packets_agree_and_catch_a_sign(tmp_path):
+    codes = ["down", "none", "up", "down"] * 5
+    data = waves.load(loop_table(tmp_path, codes, sine(0.2, 0.0)) / "wave.txt", LOOP_NAMES)
+    periods = loop.Periods.from_edge(data, "v(pd)", rising=False)
+    assert loop.stream_codes(periods, 1, 20) == codes
+    assert loop.packets(periods, 1, 20) == codes
+    assert loop.stream_errors(periods, 1, 20) == 0
+    data["i(vce)"] = -data["i(vce)"]
+    assert loop.stream_errors(periods, 1, 20) == 15
+
+
+def test_compensation_cycles_count_runs(tmp_path):
+    holds = ["hi", "hi", "none", "lo", "hi", "lo", "lo", "none", "hi", "none"]
+    data = waves.load(loop_table(tmp_path, ["none"] * 10, sine(0.2, 0.0), holds) / "wave.txt", LOOP_NAMES)
+    periods = loop.Periods.from_edge(data, "v(pd)", rising=False)
+    assert loop.compensation_cycles(periods, 1, 10, "v(xdut.hold_hi)", "v(xdut.hold_lo)") == 2
+
+
+# benches
+
+def test_reg_known_answers(tmp_path):
+    codes = regulation_codes(252)
+    figures = reg.measure(loop_table(tmp_path, codes, sine(0.2015, 0.003)))
+    assert figures["vre_error_mv"] == pytest.approx(1.5, abs=0.02)
+    assert figures["vre_ripple_mv"] == pytest.approx(6.0, abs=0.02)
+    assert figures["power_nw"] == pytest.approx(0.6 * 50 + 1.2 * 10, rel=1e-3)
+    assert figures["duty"] == pytest.approx(sum(code == "down" for code in codes[50:250]) / 200)
+    assert figures["up_codes"] == 0
+    # a 50 uV sag for a quarter of the time sits 37.5 uV under the mean
+    assert figures["we_sag_mv"] == pytest.approx(0.0375, abs=0.002)
+    assert figures["stream_errors"] == 0
+
+
+def test_reg_takes_away_only_sourced_charge(tmp_path):
+    codes = ["up" if number % 4 == 0 else "none" for number in range(1, 253)]
+    figures = reg.measure(loop_table(tmp_path, codes, sine(0.1985, 0.001)))
+    assert figures["power_nw"] == pytest.approx(42.0, rel=1e-3)
+    assert figures["vre_error_mv"] == pytest.approx(1.5, abs=0.02)
+    assert figures["up_codes"] == 50
+    assert figures["duty"] == pytest.approx(-0.25)
+
+
+def test_reg_fails_on_a_short_run(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        reg.measure(loop_table(tmp_path, regulation_codes(120), sine(0.2, 0.001)))
+
+
+def test_reg_fails_on_transient_operating_point(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        reg.measure(loop_table(tmp_path, regulation_codes(252), sine(0.2, 0.001), log="transient_op.log"))
+
+
+def test_startup_known_answers(tmp_path):
+    codes = ["none"] * 6 + ["down"] * 80 + regulation_codes(216)
+    holds = ["lo", "lo", "hi", "lo", "hi", "hi"] + ["none"] * 296
+
+    def vre(time):
+        return np.where(time < FIRST_EDGE + 280 * PERIOD, 0.4, 0.2025)
+    figures = startup.measure(loop_table(tmp_path, codes, vre, holds))
+    assert figures["settle_error_mv"] == pytest.approx(2.5, abs=0.01)
+    assert figures["vre_release_mv"] == pytest.approx(400.0, abs=0.01)
+    assert figures["first_code_cycle"] == 7
+    assert figures["down_packets_100"] == 80 + sum(code == "down" for code in regulation_codes(14))
+    assert figures["cm_cycles"] == 2
+    assert figures["stream_errors"] == 0
+    assert figures["up_codes"] == 0
+
+
+def test_startup_fails_without_a_code(tmp_path):
+    with pytest.raises(waves.MeasureError, match="no useful code"):
+        startup.measure(loop_table(tmp_path, ["none"] * 302, sine(0.4, 0.0)))
+
+
+@pytest.mark.parametrize("high, low", [(0.203, 0.199), (0.2005, 0.1965)])
+def test_stability_takes_the_worse_window_either_way(tmp_path, high, low):
+    def vre(time):
+        period = (time - FIRST_EDGE) / PERIOD
+        return np.where((period >= 130) & (period < 150), high, np.where((period >= 230) & (period < 250), low, 0.2))
+    figures = stability.measure(loop_table(tmp_path, regulation_codes(252), vre))
+    expected = max(abs(high - 0.2), abs(low - 0.2)) * 1e3
+    assert figures["settle_error_mv"] == pytest.approx(expected, abs=0.01)
+    assert figures["settle_high_mv"] == pytest.approx(abs(high - 0.2) * 1e3, abs=0.01)
+
+
+def offset_table(folder, above, below, swap=False):
+    """A ramp of 0.225 mV a period from -20 mV to +25 mV and back; down above 'above', up below 'below' (mV)."""
+    count = 420
+    time, clock = clock_grid(count)
+    ramp = np.concatenate((np.full(20, -20.0), np.linspace(-20, 25, 201), np.linspace(25, -20, 201)))[:count]
+    difference = np.interp(time, FIRST_EDGE + PERIOD * np.arange(count), ramp) * 1e-3
+    period_difference = ramp[:count]
+    high_r = np.where(period_difference > above, 1, np.where(period_difference < below, 0, 1))
+    high_v = np.where(period_difference > above, 0, 1)
+    if swap:
+        high_r, high_v = high_v, high_r
+    columns = {
+        "time": time, "v(clk)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0),
+        "v(re)": 0.2 + difference, "v(vref)": np.full(time.shape, 0.2),
+        "v(xr)": 0.6 * per_period(time, high_r, delay=0.1e-6), "v(xv)": 0.6 * per_period(time, high_v, delay=0.1e-6),
+    }
+    return write_table(folder, columns)
+
+
+@pytest.mark.parametrize("above, below, expected", [(4.0, -2.0, 1.0), (2.0, -6.0, -2.0)])
+def test_offset_known_answer_and_sign(tmp_path, above, below, expected):
+    figures = offset.measure(offset_table(tmp_path, above, below))
+    assert figures["trip_offset_mv"] == pytest.approx(expected, abs=0.25)
+    assert figures["trip_rise_mv"] > figures["trip_fall_mv"]
+
+
+def test_offset_with_swapped_outputs_is_not_the_answer(tmp_path):
+    try:
+        figures = offset.measure(offset_table(tmp_path, 4.0, -2.0, swap=True))
+    except waves.MeasureError:
+        return
+    assert abs(figures["trip_offset_mv"] - 1.0) > 1.0
+
+
+def fullscale_table(folder, sinks, sources):
+    count = 21
+    time, clock = clock_grid(count)
+    phase = np.mod(time - FIRST_EDGE, PERIOD)
+    pulse = ((time >= FIRST_EDGE) & (phase >= 1e-6) & (phase < 16e-6)).astype(float)
+    columns = {"time": time, "v(clk)": clock, "v(dn)": np.where(time < 5e-6, 0.0, 0.6)}
+    for level, peak in zip(fullscale.POTENTIALS, sinks):
+        columns[f"i(vsink{level})"] = -peak * 1e-9 * pulse
+    for level, peak in zip(fullscale.POTENTIALS, sources):
+        columns[f"i(vsource{level})"] = peak * 1e-9 * pulse
+    return write_table(folder, columns)
+
+
+@pytest.mark.parametrize("sinks, sources", [((320, 280, 300), (270, 330, 310)), ((300, 280, 320), (310, 330, 270))])
+def test_fullscale_takes_the_least_either_order(tmp_path, sinks, sources):
+    figures = fullscale.measure(fullscale_table(tmp_path, sinks, sources))
+    assert figures["isink_na"] == pytest.approx(0.75 * 280, rel=2e-3)
+    assert figures["isource_na"] == pytest.approx(0.75 * 270, rel=2e-3)
+
+
+def test_fullscale_catches_a_swapped_ammeter(tmp_path):
+    figures = fullscale.measure(fullscale_table(tmp_path, (-300, -300, -300), (300, 300, 300)))
+    assert figures["isink_na"] < 0
