@@ -28,7 +28,8 @@ vsource012 cesource012 0 0.12
 vsource020 cesource020 0 0.20
 vsource040 cesource040 0 0.40
 
-.option method=gear reltol=1e-4
+* cshunt gives every node a trace of capacitance, so the step control sees the logic's small nodes
+.option method=gear reltol=1e-3 trtol=3 cshunt=1e-15
 .control
 set wr_vecnames
 set wr_singlescale

@@ -10,7 +10,7 @@ rclk clk_drive clk 1k
 vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
 rpd pd_drive pd 1k
 
-vvref vref_drive 0 0.2
+vvref vref_drive 0 {vref_target}
 rvref vref_drive vref 10k
 cvref vref 0 100p
 

@@ -24,12 +24,13 @@ xlogic clk pd xr xv dn up hold_hi hold_lo vdd 0 hydep_logic
 cdn dn 0 10f
 cup up 0 10f
 
-.option method=gear reltol=1e-4
+* cshunt gives every node a trace of capacitance, so the step control sees the logic's small nodes
+.option method=gear reltol=1e-3 trtol=3 cshunt=1e-15
 .control
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(pd) v(re) v(vref) v(xr) v(xv)
-tran 20n 8.44m 0 200n
+tran 20n 8.44m 0 1u
 wrdata wave.txt v(clk) v(pd) v(re) v(vref) v(xr) v(xv)
 .endc
 .end

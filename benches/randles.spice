@@ -1,6 +1,6 @@
 * randles cell of the testbench, never part of the ip
 * the faradaic current steps to ifar1 at ton1, to ifar2 at ton2 and to ifar3 at ton3
-.subckt randles we re ce ifar1=0 ton1=0 ifar2=0 ton2=1 ifar3=0 ton3=1
+.subckt randles we re ce ifar1=0 ton1=0 ifar2=0 ton2=1 ifar3=0 ton3=2
 
 * working electrode
 cdl_we we sol_we 1n

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import fullscale, loop, offset, reg, report, signals, stability, startup, waves
+from measure import fullscale, loop, offset, rails, reg, report, signals, stability, startup, trip_low, waves
 from measure.loopbench import NAMES as LOOP_NAMES
 
 CASES = Path(__file__).parent / "cases"
@@ -46,7 +46,7 @@ def packet_current(time, codes, peak=250e-9, width=15e-6):
     return peak * per_period(time, sign, delay=0) * inside
 
 
-def loop_table(folder, codes, vre, holds=None, vdd_na=50.0, core_na=10.0, log="clean.log"):
+def loop_table(folder, codes, vre, holds=None, vdd_na=50.0, core_na=10.0, log="clean.log", vref=None):
     time, clock = clock_grid(len(codes))
     ce = packet_current(time, codes)
     holds = holds or ["none"] * len(codes)
@@ -66,6 +66,8 @@ def loop_table(folder, codes, vre, holds=None, vdd_na=50.0, core_na=10.0, log="c
         "v(xdut.hold_hi)": 0.6 * per_period(time, [hold == "hi" for hold in holds]),
         "v(xdut.hold_lo)": 0.6 * per_period(time, [hold == "lo" for hold in holds]),
     }
+    if vref is not None:
+        columns["v(vref)"] = np.full(time.shape, vref)
     return write_table(folder, columns, log)
 
 
@@ -291,3 +293,48 @@ def test_fullscale_takes_the_least_either_order(tmp_path, sinks, sources):
 def test_fullscale_catches_a_swapped_ammeter(tmp_path):
     figures = fullscale.measure(fullscale_table(tmp_path, (-300, -300, -300), (300, 300, 300)))
     assert figures["isink_na"] < 0
+
+
+def test_trip_low_known_answers(tmp_path):
+    codes = ["none"] * 20 + regulation_codes(132)
+    holds = ["hi"] * 20 + ["none"] * 132
+    figures = trip_low.measure(loop_table(tmp_path, codes, sine(0.2325, 0.002), holds, vref=0.23))
+    assert figures["settle_error_mv"] == pytest.approx(2.5, abs=0.02)
+    assert figures["first_code_cycle"] == 23
+    assert figures["raise_steps"] == 20
+    assert figures["stream_errors"] == 0
+
+
+def test_trip_low_needs_vref(tmp_path):
+    with pytest.raises(waves.MeasureError, match="v\\(vref\\)"):
+        trip_low.measure(loop_table(tmp_path, regulation_codes(152), sine(0.23, 0.001)))
+
+
+def rails_table(folder, missed, drop=0.05):
+    count = 102
+    time, clock = clock_grid(count)
+    period = (time - FIRST_EDGE) / PERIOD
+    top = 0.6 - drop * np.clip(period, 0, 100) / 100
+    codes = [0 if number in missed else 1 for number in range(1, count + 1)]
+    columns = {
+        "time": time, "v(clk)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0),
+        "v(rtop)": top, "v(rbot)": np.where(period > 100, 0.3, 0.0),
+        "v(dn)": 0.6 * per_period(time, codes), "v(up)": np.zeros(time.shape),
+        "v(hold_hi)": 0.6 * per_period(time, [1 - code for code in codes]), "v(hold_lo)": np.zeros(time.shape),
+    }
+    return write_table(folder, columns)
+
+
+def test_rails_known_answers(tmp_path):
+    figures = rails.measure(rails_table(tmp_path, missed={7, 60}))
+    assert figures["separation_v"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["separation_droop_mv"] == pytest.approx(50.0, abs=0.1)
+    assert figures["missed_codes"] == 2
+    assert figures["hold_codes"] == 2
+
+
+def test_rails_fails_on_garbled_table(tmp_path):
+    (tmp_path / "wave.txt").write_text((CASES / "garbled_wave.txt").read_text())
+    (tmp_path / "run.log").write_text((CASES / "clean.log").read_text())
+    with pytest.raises(waves.MeasureError):
+        rails.measure(tmp_path)

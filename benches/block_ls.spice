@@ -1,0 +1,41 @@
+HYDEP level shifter, delay of both edges, static and average current
+.include ../circuits/hydep_ls.spice
+.include stream_load.spice
+
+vsupply vdd 0 {vdd}
+vcoresupply vcore 0 {vcore}
+vloadsupply vcore_load 0 {vcore}
+
+vin in_drive 0 pulse(0 {vdd} 20u 20n 20n 9.98u 20u)
+rin in_drive in 1k
+
+xdut in out vdd vcore 0 hydep_ls
+xload out vcore_load 0 stream_load
+
+* the shifter's nodes hold well under the default chgtol, so step control is tightened to time its edges
+.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
+.control
+save v(in) v(out) v(vdd) v(vcore) i(vsupply) i(vcoresupply)
+tran 10n 100u 0 500n
+let half = v(vdd)[0] / 2
+let core_half = v(vcore)[0] / 2
+
+* delay of both edges
+meas tran delay_rise trig v(in) val=$&half rise=2 targ v(out) val=$&core_half rise=2
+meas tran delay_fall trig v(in) val=$&half fall=2 targ v(out) val=$&core_half fall=2
+meas tran out_high find v(out) at=45u
+meas tran out_low find v(out) at=55u
+
+* static current, output high and low
+meas tran core_static_high avg i(vcoresupply) from=42u to=49u
+meas tran core_static_low avg i(vcoresupply) from=52u to=59u
+meas tran vdd_static_high avg i(vsupply) from=42u to=49u
+meas tran vdd_static_low avg i(vsupply) from=52u to=59u
+
+* average over whole periods with the input toggling at 50 kHz
+meas tran core_current avg i(vcoresupply) from=40u to=100u
+meas tran vdd_current avg i(vsupply) from=40u to=100u
+let power = -core_current * v(vcore)[0] - vdd_current * v(vdd)[0]
+print power
+.endc
+.end

@@ -1,0 +1,35 @@
+HYDEP floating-rail separation over 100 periods of down codes with no hold
+.include ../circuits/hydep_input.spice
+.include ../circuits/hydep_comp.spice
+.include ../circuits/hydep_logic.spice
+
+vsupply vdd 0 {vdd}
+vclk clk_drive 0 pulse(0 {vdd} 20u 20n 20n 9.98u 20u)
+rclk clk_drive clk 1k
+vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
+rpd pd_drive pd 1k
+
+* re 40 mV above vref, as from rest at start-up, so every code is down
+vvref vref_drive 0 0.2
+rvref vref_drive vref 10k
+cvref vref 0 100p
+vre re_drive 0 0.24
+rre re_drive re 10k
+cre re 0 1n
+
+xinput re vref rtop rbot xr xv vdd 0 hydep_input
+xcomp clk hold_hi hold_lo pd rtop rbot vdd 0 hydep_comp
+xlogic clk pd xr xv dn up hold_hi hold_lo vdd 0 hydep_logic
+cdn dn 0 10f
+cup up 0 10f
+
+* cshunt gives every node a trace of capacitance, so the step control sees the logic's small nodes
+.option method=gear reltol=1e-3 trtol=3 cshunt=1e-15
+.control
+set wr_vecnames
+set wr_singlescale
+save v(clk) v(pd) v(rtop) v(rbot) v(dn) v(up) v(hold_hi) v(hold_lo)
+tran 20n 2.04m 0 1u
+wrdata wave.txt v(clk) v(pd) v(rtop) v(rbot) v(dn) v(up) v(hold_hi) v(hold_lo)
+.endc
+.end

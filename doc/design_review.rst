@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and again later for the compensation. Each row is a fault that
+the review showed with a failing case, the fix taken into the design, and the bench or run that covers it. A
+case listed as open is also a row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With no clock in the output stage, two down codes in a row gave one edge and one packet, so the full-scale
+       bench with the code held read about 10 nA and start-up stalled near 400 mV.
+     - blocking
+     - The output stage takes clk and starts one metered packet in every period whose code is down or up.
+     - fullscale bench (code held for 20 periods), startup bench
+   * - R2
+     - A WE bias fed through 10 kohm with 100 pF sagged by the packet current times 10 kohm, which doubled the
+       packet dip (15 mV of ripple at 5.5 pC and 450 nA).
+     - blocking
+     - The benches feed the WE bias through 10 kohm with 100 nF at the cell, and the ripple budget takes the dip
+       over the cell's own 10 kohm.
+     - reg bench figure we_sag_mv, vre_ripple row
+   * - R3
+     - After a down packet V_RE sits up to 4.6 mV below VREF for up to 14 periods, and a symmetric input stage
+       returned up codes, breaking INL and ripple.
+     - blocking
+     - The logic passes an up code only after 16 periods with no down code, and an inhibited up code gives
+       neither a packet nor a compensation step.
+     - reg, startup and stability benches print up_codes in their measured windows; inl and gain_error rows
+       (model, not built yet)
+   * - R4
+     - A source packet of half the sink packet gave a source full scale of 100 nA.
+     - blocking
+     - Q_dn and Q_up are each 4.0 to 5.0 pC at every corner, untrimmed.
+     - full_scale_source row
+   * - R5
+     - With power-down leaving the trip near half the supply, the descent from rest was paced by the compensation
+       and the start-up window read 4.8 to 7.9 mV high.
+     - risk
+     - Power-down sets the rails to the supply and ground, where the trip lies 0 to 20 mV above VREF.
+     - startup bench figures first_code_cycle and down_packets_100
+   * - R6
+     - The precharged cell drifts 1.4 mV a period until the first useful code, so a slow first code spoils the
+       reg bench's window.
+     - blocking
+     - The first useful code must come within 20 periods of power-down release.
+     - startup bench figure first_code_cycle
+   * - R7
+     - With power-down asserted and CE floating, the operating point charged the cell to 0.4 V plus the faradaic
+       current times 10 Mohm, and a failed operating point fell back to a transient with undefined latches.
+     - risk
+     - The cell charge is set by .ic, the faradaic source steps on at power-down release, power-down is high
+       through the operating point, and a log with the transient fallback fails the measurement.
+     - startup bench figure vre_release_mv; test_transient_operating_point_fails
+   * - R8
+     - At 0 nA a 20-period window of the 13.75-period sawtooth reads up to 0.47 mV low, and the offset and error
+       budgets disagreed.
+     - risk
+     - Systematic offset is 0.5 mV in both budgets, the window phase is budgeted and Q is at most 5.0 pC.
+     - stability and startup rows
+   * - R9
+     - A weak-inversion unit with 4 U_T of drain headroom is 1.7% low at 70 C and CE at 0.12 V, and a trim aimed
+       at the smallest packet left a 2.2% half step.
+     - risk
+     - The code's LSB is the largest untrimmed packet, so every corner trims upwards to codes 32 to 47.
+     - gain_error row (model, not built yet)
+   * - R10
+     - A metered charge C times V with V from VDD spans 1.415 at the passive-against-transistor crossing.
+     - minor
+     - The metering voltage is taken from VREF through a gate, leaving the MIM's spread alone.
+     - fullscale bench at the crossings (not run yet, listed)
+   * - R11
+     - At 0.57 V against 1.32 V a contention level shifter may not flip within 1 us.
+     - risk
+     - The shifter is sized at ss, 0 C, 0.57 V with 1.32 V and run there.
+     - level-shifter block bench at that crossing
+   * - C1
+     - With a compensation driven by the hold level alone, a trip 5 mV below VREF gave one step and then a
+       repeated hold code with no further step, so the loop locked with CE floating.
+     - blocking
+     - The compensation takes clk and makes one step in every period whose code is hold.
+     - trip_low bench (trip 20 mV below VREF at power-down release), row trip_low_settle
+   * - C2
+     - The floating rails were charged only by hold steps, and the 80 periods of down codes at start-up drain
+       about 160 fC from them, enough to collapse the inverters' outputs.
+     - blocking
+     - A flying capacitor restores the rail separation in every period whatever the code, and the common mode
+       stays on the rail capacitors.
+     - rails bench (100 periods of down codes), rows rail_droop and rail_codes

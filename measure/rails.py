@@ -1,0 +1,29 @@
+"""Separation of the floating rails over 100 periods of down codes, with no hold code to restore it."""
+
+import numpy as np
+
+from . import loop, report, signals, waves
+
+NAMES = ["v(clk)", "v(pd)", "v(rtop)", "v(rbot)", "v(dn)", "v(up)", "v(hold_hi)", "v(hold_lo)"]
+LENGTH = 100
+
+
+def measure(folder):
+    waves.check_log(folder / "run.log")
+    data = waves.load(folder / "wave.txt", NAMES)
+    periods = loop.Periods.from_edge(data, "v(pd)", rising=False)
+    start, stop = periods.span(1, LENGTH)
+    separation = data["v(rtop)"] - data["v(rbot)"]
+    initial = signals.sample(data["time"], separation, start)
+    least, _ = signals.extremes(data["time"], separation, start, stop)
+    downs = periods.levels("v(dn)", 1, LENGTH)
+    return {
+        "separation_v": initial,
+        "separation_droop_mv": 1e3 * (initial - least),
+        "missed_codes": int(LENGTH - np.count_nonzero(downs)),
+        "hold_codes": int(np.count_nonzero(periods.levels("v(hold_hi)", 1, LENGTH) | periods.levels("v(hold_lo)", 1, LENGTH))),
+    }
+
+
+if __name__ == "__main__":
+    report.main(lambda: [report.emit(name, value) for name, value in measure(waves.folder()).items()])
