@@ -28,13 +28,14 @@ vsource012 cesource012 0 0.12
 vsource020 cesource020 0 0.20
 vsource040 cesource040 0 0.40
 
-* cshunt gives every node a trace of capacitance, so the step control sees the logic's small nodes
-.option method=gear reltol=1e-3 trtol=3 cshunt=1e-15
+* the kit's mos models need a tight charge tolerance, or the step control jumps the clock
+* edges and packets are lost; cshunt and itl4 keep the step from collapsing at those edges
+.option method=gear reltol=1e-3 trtol=1 chgtol=1e-16 cshunt=1e-15 itl4=100
 .control
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(dn) i(vsink012) i(vsink020) i(vsink040) i(vsource012) i(vsource020) i(vsource040)
-tran 20n 430u 0 100n
+tran 20n 430u 0 1u
 wrdata wave.txt v(clk) v(dn) i(vsink012) i(vsink020) i(vsink040) i(vsource012) i(vsource020) i(vsource040)
 .endc
 .end

@@ -24,8 +24,9 @@ xlogic clk pd xr xv dn up hold_hi hold_lo vdd 0 hydep_logic
 cdn dn 0 10f
 cup up 0 10f
 
-* cshunt gives every node a trace of capacitance, so the step control sees the logic's small nodes
-.option method=gear reltol=1e-3 trtol=3 cshunt=1e-15
+* the kit's mos models need a tight charge tolerance, or the step control jumps the clock
+* edges and packets are lost; cshunt and itl4 keep the step from collapsing at those edges
+.option method=gear reltol=1e-3 trtol=1 chgtol=1e-16 cshunt=1e-15 itl4=100
 .control
 set wr_vecnames
 set wr_singlescale

@@ -5,14 +5,15 @@ import numpy as np
 from . import loop, report, signals, waves
 
 NAMES = ["v(clk)", "v(pd)", "v(rtop)", "v(rbot)", "v(dn)", "v(up)", "v(hold_hi)", "v(hold_lo)"]
-LENGTH = 100
+LENGTH, SETTLED = 100, 10
 
 
 def measure(folder):
     waves.check_log(folder / "run.log")
     data = waves.load(folder / "wave.txt", NAMES)
     periods = loop.Periods.from_edge(data, "v(pd)", rising=False)
-    start, stop = periods.span(1, LENGTH)
+    # the refresh pulls the separation from the supply to its own level within a few periods
+    start, stop = periods.span(SETTLED, LENGTH)
     separation = data["v(rtop)"] - data["v(rbot)"]
     initial = signals.sample(data["time"], separation, start)
     least, _ = signals.extremes(data["time"], separation, start, stop)

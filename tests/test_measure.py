@@ -314,7 +314,7 @@ def rails_table(folder, missed, drop=0.05):
     count = 102
     time, clock = clock_grid(count)
     period = (time - FIRST_EDGE) / PERIOD
-    top = 0.6 - drop * np.clip(period, 0, 100) / 100
+    top = 0.6 - drop * np.clip(period - 9, 0, 100) / 91
     codes = [0 if number in missed else 1 for number in range(1, count + 1)]
     columns = {
         "time": time, "v(clk)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0),
@@ -329,6 +329,8 @@ def test_rails_known_answers(tmp_path):
     figures = rails.measure(rails_table(tmp_path, missed={7, 60}))
     assert figures["separation_v"] == pytest.approx(0.6, abs=1e-3)
     assert figures["separation_droop_mv"] == pytest.approx(50.0, abs=0.1)
+    figures = rails.measure(rails_table(tmp_path, missed={7, 60}, drop=0.02))
+    assert figures["separation_droop_mv"] == pytest.approx(20.0, abs=0.1)
     assert figures["missed_codes"] == 2
     assert figures["hold_codes"] == 2
 

@@ -1,0 +1,68 @@
+Design failures
+===============
+
+Each entry is a failure met while the blocks were designed and simulated, with its cause and the fix. An entry
+whose fix is still open is also a row or key of signoff/pending.
+
+Trip inverters dragged the rails
+--------------------------------
+
+The first trip inverters used 0.15 um by 40 um devices to cut their crossbar current. Their gate leakage, about
+135 pA at 0.54 V, was drawn from the floating inverters' outputs and through them from the rails, and moved the
+common mode down by about 1.5 mV a period, more than one compensation step. The trip inverters now use
+minimum-area devices in a two-high stack, which leak about 0.05 pA and still limit the crossbar current to about
+2.5 nA at typical.
+
+Operating point failed at slow_cold
+-----------------------------------
+
+With the step capacitors of the compensation floating during power-down, the operating point at slow_cold did
+not converge and fell back to a transient. The step capacitors are now refilled while pd is high as well as
+while clk is high, so every node has a DC path in power-down.
+
+Count feedback raced through a flip-flop
+----------------------------------------
+
+The first up-inhibit count used a single clock inverter pair, and the count's feedback raced through a
+flip-flop while both clock buffers were switching. The logic now generates two non-overlapping phases, and the
+slaves open only after the masters have closed.
+
+Lowering step between release and the first edge
+------------------------------------------------
+
+With hold_lo gated only by pd, the cleared flip-flops read as (0, 0) from the release of pd until the first
+rising edge, which is when clk is low and the compensation takes its steps. hold_lo is now gated by a
+flip-flop that rises at the first edge after power-down.
+
+Transient step collapsed at clock edges
+---------------------------------------
+
+Loop benches stopped with "Timestep too small" at clock edges and at the start and end of packets, at random
+times from 30 us to 420 us, once the whole circuit ran together. Each block alone ran through. Tighter
+truncation control (trtol=1 with chgtol=1e-16) ran, but at about 30 s of CPU a period, far beyond the budget
+of a 250-period run. The benches now give every node 1 fF of shunt capacitance (cshunt) and allow Newton 100
+iterations at a time point (itl4), which runs through at reltol=1e-3. The shunt capacitance is small against
+the estimated wire loads of 2 fF to 10 fF.
+
+Cell source with a repeated time point
+--------------------------------------
+
+The Randles cell's faradaic source had both later steps at 1 s by default, so its PWL had a repeated time
+point and ngspice warned on every run. The default third step is now at 2 s.
+
+Output reference spread at the corners
+--------------------------------------
+
+The output stage's reference current is the supply less an NMOS gate voltage across an rhigh resistor. Its
+spread of about 3 times across the corners is wider than the window between Q / 18.7 us and 400 nA. At
+slow_cold the packet does not fit in a period (1.7 pC), and at fast_hot the peak is about 600 nA. The metered
+charge itself does not depend on the resistor. This is open for the release that closes the corners, and
+slow_cold and fast_hot rows of the output stage stand in signoff/pending.
+
+Sink packet against CE
+----------------------
+
+The weak-inversion NMOS sink unit (0.15 um by 10 um) changes its current by 1.6% from CE at 0.13 V to 0.19 V and
+by 6.0% from 0.12 V to 0.40 V at typical (sizing/unit_curves.csv), against budgets of 1% and 5%. Longer
+channels and a self-cascode gained only a few tenths of a percent. The PMOS source unit changes by 0.4% and
+0.8%. This bears on gain error and INL, which the model will judge, and stays open.
