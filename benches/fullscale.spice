@@ -1,4 +1,4 @@
-HYDEP full scale of the output stage, code held for 20 periods, CE at 0.12, 0.20 and 0.40 V
+HYDEP full scale of the output stage, code held for 20 periods at CE 0.12, 0.20 and 0.40 V
 .include ../circuits/hydep_output.spice
 
 vsupply vdd 0 {vdd}
@@ -8,25 +8,17 @@ vvref vref_drive 0 0.2
 rvref vref_drive vref 10k
 cvref vref 0 100p
 
-* codes asserted before the first edge and held
-vdn dn_drive 0 pwl(0 0 5u 0 5.02u {vdd})
+* down held for periods 1 to 60, up for periods 61 to 120
+vdn dn_drive 0 pwl(0 0 5u 0 5.02u {vdd} 1205u {vdd} 1205.02u 0)
 rdn dn_drive dn 1k
-vup up_drive 0 pwl(0 0 5u 0 5.02u {vdd})
+vup up_drive 0 pwl(0 0 1205u 0 1205.02u {vdd})
 rup up_drive up 1k
 
-* one stage for each code and CE potential, the ammeter holding CE
-xsink012 clk dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink012 vdd 0 hydep_output
-xsink020 clk dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink020 vdd 0 hydep_output
-xsink040 clk dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink040 vdd 0 hydep_output
-xsource012 clk 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource012 vdd 0 hydep_output
-xsource020 clk 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource020 vdd 0 hydep_output
-xsource040 clk 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource040 vdd 0 hydep_output
-vsink012 cesink012 0 0.12
-vsink020 cesink020 0 0.20
-vsink040 cesink040 0 0.40
-vsource012 cesource012 0 0.12
-vsource020 cesource020 0 0.20
-vsource040 cesource040 0 0.40
+* CE steps between packets, 0.12 V, 0.20 V and 0.40 V for 20 periods each
+vce ce_drive 0 pwl(0 0.12 418u 0.12 418.1u 0.20 818u 0.20 818.1u 0.40
++ 1218u 0.40 1218.1u 0.12 1618u 0.12 1618.1u 0.20 2018u 0.20 2018.1u 0.40)
+vammeter ce ce_drive 0
+xstage clk dn up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 ce vdd 0 hydep_output
 
 * the kit's mos models need a tight charge tolerance, or the step control jumps the clock
 * edges and packets are lost; cshunt and itl4 keep the step from collapsing at those edges
@@ -34,8 +26,8 @@ vsource040 cesource040 0 0.40
 .control
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(dn) i(vsink012) i(vsink020) i(vsink040) i(vsource012) i(vsource020) i(vsource040)
-tran 20n 430u 0 1u
-wrdata wave.txt v(clk) v(dn) i(vsink012) i(vsink020) i(vsink040) i(vsource012) i(vsource020) i(vsource040)
+save v(clk) v(dn) v(up) v(ce) i(vammeter)
+tran 20n 2.43m 0 1u
+wrdata wave.txt v(clk) v(dn) v(up) v(ce) i(vammeter)
 .endc
 .end

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work began, and again later for the compensation. Each row is a fault that
-the review showed with a failing case, the fix taken into the design, and the bench or run that covers it. A
-case listed as open is also a row of signoff/pending.
+The plan was reviewed before design work began, and a second review added cases C1 and C2 on the compensation.
+Each row is a fault that the review showed with a failing case, the fix taken into the design, and the bench or
+run that covers it. In this release the loop benches do not yet run through (doc/failures.rst), so each row
+that they cover stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -86,11 +87,13 @@ case listed as open is also a row of signoff/pending.
        repeated hold code with no further step, so the loop locked with CE floating.
      - blocking
      - The compensation takes clk and makes one step in every period whose code is hold.
-     - trip_low bench (trip 20 mV below VREF at power-down release), row trip_low_settle
+     - benches/block_input.spice shows a step in each of 20 held periods, both ways, at every corner; trip_low
+       bench (trip 20 mV below VREF at power-down release), row trip_low_settle
    * - C2
      - The floating rails were charged only by hold steps, and the 80 periods of down codes at start-up drain
        about 160 fC from them, enough to collapse the inverters' outputs.
      - blocking
      - A flying capacitor restores the rail separation in every period whatever the code, and the common mode
        stays on the rail capacitors.
-     - rails bench (100 periods of down codes), rows rail_droop and rail_codes
+     - benches/block_input.spice shows the separation flat from period 10 to 100 with no hold code; rails bench
+       (100 periods of down codes), rows rail_droop and rail_codes

@@ -37,12 +37,24 @@ flip-flop that rises at the first edge after power-down.
 Transient step collapsed at clock edges
 ---------------------------------------
 
-Loop benches stopped with "Timestep too small" at clock edges and at the start and end of packets, at random
-times from 30 us to 420 us, once the whole circuit ran together. Each block alone ran through. Tighter
-truncation control (trtol=1 with chgtol=1e-16) ran, but at about 30 s of CPU a period, far beyond the budget
-of a 250-period run. The benches now give every node 1 fF of shunt capacitance (cshunt) and allow Newton 100
-iterations at a time point (itl4), which runs through at reltol=1e-3. The shunt capacitance is small against
-the estimated wire loads of 2 fF to 10 fF.
+The loop benches stop with "Timestep too small" at a clock edge or at the start or end of a packet, at times
+from 30 us to 1.2 ms, with the trouble reported at a node that the bench drives through a resistor (clk, pd,
+dn, vref). Each block alone runs for a few hundred microseconds, and the logic alone runs for 2 ms, so the
+failure rate grows with the number of devices that switch at one edge. These option sets were run on the whole
+loop and on the output stage alone:
+
+* reltol 1e-4 or 1e-3, trtol 1 to 7, trap and gear of order 1 and 2, with or without cshunt of 1 fF, rshunt of
+  1e11 to 1e13 ohm, itl4 of 100, abstol up to 1e-10 and vntol up to 1e-4: every set stops within 1.2 ms.
+* A charge tolerance of 1e-12 or trtol of 50 runs through, but loses or clips packets: one output stage gave
+  0.8 pC and 4.7 pC in alternate periods against 4.55 pC.
+* reltol 1e-3 with trtol 1 and chgtol 1e-16 gives exact packets (4.549 pC against 4.550 pC at reltol 1e-4) but
+  costs about 4 s of CPU a period for the logic alone and still stops, at 211 us in the reg bench and at
+  195 us in the full-scale bench.
+
+Removing the output stage's foot switch, or tying the comparator pair's wells to vdd, delayed the stop but did
+not remove it. The cause is not known. The benches keep the exact setting, and the loop rows stand in
+signoff/pending. The next step is to find the device and bias at which the step collapses, and to cut the
+number of switching nodes in the logic and the output stage's control, which set the cost.
 
 Cell source with a repeated time point
 --------------------------------------

@@ -1,24 +1,26 @@
-"""Full scale of the output stage: the code held for 20 periods with CE held at 0.12, 0.20 and 0.40 V.
+"""Full scale of the output stage: the down code held for 60 periods, then the up code for 60, with CE held at
+0.12, 0.20 and 0.40 V for 20 periods each.
 
-Each CE potential has its own sink and source copy of the stage and its own ammeter, whose current is
-positive when sourced into CE. The figure is the least mean current over the three potentials.
+The ammeter's current is positive when sourced into CE. The figures are the least mean current over the three
+potentials, sink and source, each counted positive.
 """
 
 from . import loop, report, waves
 
 POTENTIALS = ("012", "020", "040")
 PERIODS = 20
+FIRST = {"sink": 1, "source": 61}
 
 
 def measure(folder):
     waves.check_log(folder / "run.log")
-    names = ["v(clk)", "v(dn)"] + [f"i(v{side}{level})" for side in ("sink", "source") for level in POTENTIALS]
-    data = waves.load(folder / "wave.txt", names)
+    data = waves.load(folder / "wave.txt", ["v(clk)", "v(dn)", "i(vammeter)"])
     periods = loop.Periods.from_edge(data, "v(dn)", rising=True)
     figures = {}
     for side, sign in (("sink", -1), ("source", 1)):
-        for level in POTENTIALS:
-            figures[f"i{side}_{level}_na"] = 1e9 * sign * periods.mean(f"i(v{side}{level})", 1, PERIODS)
+        for index, level in enumerate(POTENTIALS):
+            first = FIRST[side] + index * PERIODS
+            figures[f"i{side}_{level}_na"] = 1e9 * sign * periods.mean("i(vammeter)", first, first + PERIODS - 1)
         figures[f"i{side}_na"] = min(figures[f"i{side}_{level}_na"] for level in POTENTIALS)
     return figures
 

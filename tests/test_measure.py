@@ -271,15 +271,14 @@ def test_offset_with_swapped_outputs_is_not_the_answer(tmp_path):
 
 
 def fullscale_table(folder, sinks, sources):
-    count = 21
+    """Sink packets of the given peaks (nA) for 20 periods at each CE potential, then source packets."""
+    count = 121
     time, clock = clock_grid(count)
     phase = np.mod(time - FIRST_EDGE, PERIOD)
     pulse = ((time >= FIRST_EDGE) & (phase >= 1e-6) & (phase < 16e-6)).astype(float)
-    columns = {"time": time, "v(clk)": clock, "v(dn)": np.where(time < 5e-6, 0.0, 0.6)}
-    for level, peak in zip(fullscale.POTENTIALS, sinks):
-        columns[f"i(vsink{level})"] = -peak * 1e-9 * pulse
-    for level, peak in zip(fullscale.POTENTIALS, sources):
-        columns[f"i(vsource{level})"] = peak * 1e-9 * pulse
+    peaks = [-peak for peak in sinks for _ in range(20)] + [peak for peak in sources for _ in range(20)]
+    columns = {"time": time, "v(clk)": clock, "v(dn)": np.where((time < 5e-6) | (time > 1205e-6), 0.0, 0.6),
+               "i(vammeter)": 1e-9 * pulse * per_period(time, peaks, delay=0)}
     return write_table(folder, columns)
 
 

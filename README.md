@@ -22,7 +22,36 @@ the cell current.
                             hydep_ls x3 (0.6 V to 1.2 V) ----> dn_c, up_c, clk_c
 ```
 
-RESULTS_TABLE
+## Status of the first release
+
+Every block is in first-cut transistors at the schematic level, with a bench behind every transistor row of the
+specification, but no row is met yet. The loop benches stop with ngspice's "Timestep too small" at a clock or
+packet edge, or run out of their time limit, with the step control that keeps each packet's charge exact (see
+doc/failures.rst). The figures below come from block benches of the schematic at typical, outside the sign-off,
+and are given only as the best figure of each open row. signoff/pending lists every open row with its reason.
+
+| Row | Limit | tt | slow_cold | fast_hot | Source of the figure |
+|---|---|---|---|---|---|
+| vre_error, vre_ripple, power | 4 mV, 12 mV, 100 nW | not measured | not measured | not measured | reg bench stops |
+| trip_offset | 15 mV | 6.3 mV (DC sweep of the input pair, 30 seeds) | | | schematic, not the clocked bench |
+| startup, startup_oscillation, function_tt, function | 4 mV, 1 cycle, 0 | not measured | not measured | not measured | startup bench stops |
+| stability | 4 mV | not measured | not measured | not measured | stability bench stops |
+| full_scale_sink | 200 nA | 220 nA (4.40 pC at 0.12 V) | 85 nA (1.7 pC) | about 225 nA | block bench, schematic, split into two-copy runs |
+| full_scale_source | 200 nA | 222 nA (4.44 pC at 0.40 V) | 120 nA (2.4 pC) | about 197 nA (3.94 pC) | block bench, schematic, split into two-copy runs |
+| gain_error, inl, model_agreement | 3%, 1%, 5% | not built | | | model, third release |
+
+The block figures at typical, from the block benches of the schematic:
+
+| Block | Figure | tt |
+|---|---|---|
+| hydep_input with hydep_comp | trip after power-down, above VREF | 9.0 mV (7.5 mV slow_cold, 15.2 mV fast_hot) |
+| hydep_input with hydep_comp | trip step per hold period, up and down | 1.14 mV and 1.36 mV |
+| hydep_input with hydep_comp | power | 4.1 nW |
+| hydep_logic | clock to code, worst | 18 ns (92 ns slow_cold) |
+| hydep_logic | power | 1.4 nW |
+| hydep_ls | delay at 0.57 V with 1.32 V, slow_cold | 10.7 ns rising, 14.8 ns falling |
+| hydep_output | packet charge, CE 0.12 V to 0.40 V, sink and source | 4.40 to 4.67 pC and 4.44 to 4.48 pC |
+| hydep_output | plateau current | 321 nA to 341 nA |
 
 ## Set-up, run and test
 
@@ -36,6 +65,13 @@ On a fresh machine with the tools below, from the repository's root:
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. A verdict of `SIGNOFF OPEN` means that all
 that failed is listed in signoff/pending, with its best figure and reason.
+
+## Run time
+
+The sign-off caps each loop run at 10 minutes and each offset sample at 3 minutes, so a whole CI run takes
+CI_MINUTES minutes on 8 cores. With the step control that keeps packets exact, the logic alone takes about 4 s
+of CPU a period and the whole loop about 10 s, so a 250-period run would take about 40 minutes against the
+6 minutes allowed; this is open in signoff/pending (simulation_cost).
 
 ## Tools
 
