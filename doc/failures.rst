@@ -51,7 +51,9 @@ loop and on the output stage alone:
   costs about 4 s of CPU a period for the logic alone and still stops, at 211 us in the reg bench and at
   195 us in the full-scale bench.
 
-Removing the output stage's foot switch, or tying the comparator pair's wells to vdd, delayed the stop but did
+The rails bench (input stage, compensation and logic, 100 periods) runs through at all three corners with the
+same setting, in 6.5 to 7.6 minutes, so the stop comes with the output stage and the closed loop. Removing the
+output stage's foot switch, or tying the comparator pair's wells to vdd, delayed the stop but did
 not remove it. The cause is not known. The benches keep the exact setting, and the loop rows stand in
 signoff/pending. The next step is to find the device and bias at which the step collapses, and to cut the
 number of switching nodes in the logic and the output stage's control, which set the cost.

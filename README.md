@@ -30,15 +30,26 @@ packet edge, or run out of their time limit, with the step control that keeps ea
 doc/failures.rst). The figures below come from block benches of the schematic at typical, outside the sign-off,
 and are given only as the best figure of each open row. signoff/pending lists every open row with its reason.
 
-| Row | Limit | tt | slow_cold | fast_hot | Source of the figure |
-|---|---|---|---|---|---|
-| vre_error, vre_ripple, power | 4 mV, 12 mV, 100 nW | not measured | not measured | not measured | reg bench stops |
-| trip_offset | 15 mV | 6.3 mV (DC sweep of the input pair, 30 seeds) | | | schematic, not the clocked bench |
-| startup, startup_oscillation, function_tt, function | 4 mV, 1 cycle, 0 | not measured | not measured | not measured | startup bench stops |
-| stability | 4 mV | not measured | not measured | not measured | stability bench stops |
-| full_scale_sink | 200 nA | 220 nA (4.40 pC at 0.12 V) | 85 nA (1.7 pC) | about 225 nA | block bench, schematic, split into two-copy runs |
-| full_scale_source | 200 nA | 222 nA (4.44 pC at 0.40 V) | 120 nA (2.4 pC) | about 197 nA (3.94 pC) | block bench, schematic, split into two-copy runs |
-| gain_error, inl, model_agreement | 3%, 1%, 5% | not built | | | model, third release |
+The sign-off figures come from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45),
+the run whose verdict is recorded in CI. A row that the run could not measure shows why.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| vre_error, vre_ripple | 4 mV, 12 mV | stops at 211 us | stops | stops |
+| power | 100 nW | stops at 211 us | | |
+| trip_offset (30 samples) | 15 mV | past the 3-minute limit | | |
+| startup, startup_oscillation, function_tt, function | 4 mV, 1 cycle, 0, 0 | stops at 395 us | stops | stops |
+| stability | 4 mV | stops at 275 us | stops | stops |
+| full_scale_sink | at least 200 nA | stops at 195 us | 84.7 nA | 237.9 nA |
+| full_scale_source | at least 200 nA | stops at 195 us | 119.8 nA | 177.0 nA |
+| trip_low_settle (project row) | 4 mV | stops | | |
+| rail_codes (project row) | 0 | 0 | 0 | 0 |
+| rail_droop (project row) | 50 mV | 0.21 mV | 0.25 mV | 0.09 mV |
+| gain_error, inl, model_agreement | 3%, 1%, 5% | not built (model) | | |
+
+Outside the sign-off, the output stage's block bench (schematic, tt, two copies a run) gave packets of 4.40 to
+4.67 pC (sink) and 4.44 to 4.48 pC (source) over CE 0.12 V to 0.40 V, which is 220 nA and 222 nA of full scale,
+and a DC sweep of the input pair over 30 mismatch seeds gave 6.3 mV for mean plus 3 sigma of the trip offset.
 
 The block figures at typical, from the block benches of the schematic:
 
@@ -68,8 +79,9 @@ that failed is listed in signoff/pending, with its best figure and reason.
 
 ## Run time
 
-The sign-off caps each loop run at 10 minutes and each offset sample at 3 minutes, so a whole CI run takes
-CI_MINUTES minutes on 8 cores. With the step control that keeps packets exact, the logic alone takes about 4 s
+The sign-off caps each loop run at 10 minutes and each offset sample at 3 minutes. The whole sign-off took
+27 minutes on 8 cores (175 minutes of CPU), and the longest single run that finished was the rails bench at
+fast_hot, 7.6 minutes on one thread, against 6 minutes allowed. With the step control that keeps packets exact, the logic alone takes about 4 s
 of CPU a period and the whole loop about 10 s, so a 250-period run would take about 40 minutes against the
 6 minutes allowed; this is open in signoff/pending (simulation_cost).
 
