@@ -25,13 +25,13 @@ the cell current.
 ## Status of the first release
 
 Every block is in first-cut transistors at the schematic level, with a bench behind every transistor row of the
-specification, but no row is met yet. The loop benches stop with ngspice's "Timestep too small" at a clock or
-packet edge, or run out of their time limit, with the step control that keeps each packet's charge exact (see
-doc/failures.rst). The figures below come from block benches of the schematic at typical, outside the sign-off,
-and are given only as the best figure of each open row. signoff/pending lists every open row with its reason.
+specification, but of the locked rows none is met yet. The loop benches stop with ngspice's "Timestep too
+small" at a clock or packet edge, or run out of their time limit, with the step control that keeps each
+packet's charge exact (see doc/failures.rst). signoff/pending lists every open row with its reason and best
+figure.
 
-The sign-off figures come from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45),
-the run whose verdict is recorded in CI. A row that the run could not measure shows why.
+The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45). A row that
+the run could not measure says where its transient stopped.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
