@@ -54,8 +54,14 @@ loop and on the output stage alone:
 The rails bench (input stage, compensation and logic, 100 periods) runs through at all three corners with the
 same setting, in 6.5 to 7.6 minutes, so the stop comes with the output stage and the closed loop. Removing the
 output stage's foot switch, or tying the comparator pair's wells to vdd, delayed the stop but did
-not remove it. The cause is not known. The benches keep the exact setting, and the loop rows stand in
-signoff/pending. The next step is to find the device and bias at which the step collapses, and to cut the
+not remove it. As a diagnosis only, the full-scale bench was run once at typical with a private copy of the kit's model
+parameters in which the PSP gate-current switch (swigate) was off. It ran through all 120 periods in about
+6 minutes and gave 220.0 nA of sink and 223.9 nA of source full scale, in line with the block runs. With the
+GIDL or impact-ionisation switch off in its place it still stopped, at 935 us and 275 us. The collapse of the
+step therefore comes with the gate-current part of the model, at gates driven through a resistor (vref, dn) or
+by a slow node. The design keeps the kit's models unchanged, because gate leakage is real and bears on the
+floating rails. The benches keep the exact setting, and the loop rows stand in
+signoff/pending. The next step is to find the gate-current term and bias at which the step collapses, and to cut the
 number of switching nodes in the logic and the output stage's control, which set the cost.
 
 Cell source with a repeated time point
