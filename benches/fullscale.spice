@@ -21,7 +21,8 @@ vammeter ce ce_drive 0
 xstage clk dn up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 ce vdd 0 hydep_output
 
 * the kit's mos models need a tight charge tolerance, or the step control jumps the clock
-* edges and packets are lost; cshunt and itl4 keep the step from collapsing at those edges
+* edges and packets are lost; cshunt and itl4 delay, but do not prevent, a collapse of the
+* step at those edges (doc/failures.rst)
 .option method=gear reltol=1e-3 trtol=1 chgtol=1e-16 cshunt=1e-15 itl4=100
 .control
 set wr_vecnames

@@ -11,7 +11,8 @@ xcell we re cell_ce randles ifar1=50n ton1=15u
 .ic v(xcell.sol_we)=0.4 v(xcell.sol_ce)=0.4 v(cell_ce)=0.4
 
 * the kit's mos models need a tight charge tolerance, or the step control jumps the clock
-* edges and packets are lost; cshunt and itl4 keep the step from collapsing at those edges
+* edges and packets are lost; cshunt and itl4 delay, but do not prevent, a collapse of the
+* step at those edges (doc/failures.rst)
 .option method=gear reltol=1e-3 trtol=1 chgtol=1e-16 cshunt=1e-15 itl4=100
 .control
 set wr_vecnames
