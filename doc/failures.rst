@@ -70,6 +70,21 @@ Cell source with a repeated time point
 The Randles cell's faradaic source had both later steps at 1 s by default, so its PWL had a repeated time
 point and ngspice warned on every run. The default third step is now at 2 s.
 
+Sink leakage between packets
+----------------------------
+
+With the sink units' sources on vss, their leakage at fast_hot carried about 1.2 pC a period out of CE between
+packets, a quarter of a packet. A shared foot switch (10 um by 0.5 um, on only during a down packet) now joins
+the units' sources to vss, which cuts it to about 0.38 pC. The remainder is open with the corners.
+
+Current spike at the end of a packet
+------------------------------------
+
+When a packet ends, the unit gates are tied off and their gate-to-drain capacitance gives a spike of about
+10 ns and up to 0.77 uA on CE, tens of femtocoulombs, against the 400 nA peak limit. The tie-off devices use
+L = 1 um to slow the release, which keeps the charge small but not the peak. The plateau is 321 nA to 341 nA.
+This is open. The output stage also draws about 22 nW in the loop at typical, against 20 nW in the budget.
+
 Output reference spread at the corners
 --------------------------------------
 
