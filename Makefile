@@ -2,7 +2,7 @@ BENCH ?= reg
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all tables bench test signoff pending
+.PHONY: all tables bench test signoff pending convergence
 
 all: test signoff
 
@@ -17,6 +17,10 @@ test:
 
 signoff:
 	signoff run signoff/hydep.toml
+
+convergence:
+	$(PYTHON) -m measure.convergence fullscale
+	$(PYTHON) -m measure.convergence reg --periods 30
 
 pending:
 	@cat signoff/pending

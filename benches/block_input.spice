@@ -4,7 +4,8 @@ HYDEP input stage and compensation: trip point, hold steps, rail separation and 
 
 vinput vdd_input 0 {vdd}
 vcomp vdd_comp 0 {vdd}
-vclk clk_drive 0 pulse(0 {vdd} 20u 20n 20n 9.98u 20u)
+* 20 ns raised-cosine edges, a breakpoint every 2.5 ns
+vclk clk_drive 0 pwl(0n 0 20000n 0 20002.5n {0.0381*vdd} 20005n {0.1464*vdd} 20007.5n {0.3087*vdd} 20010n {0.5000*vdd} 20012.5n {0.6913*vdd} 20015n {0.8536*vdd} 20017.5n {0.9619*vdd} 20020n {vdd} 30000n {vdd} 30002.5n {0.9619*vdd} 30005n {0.8536*vdd} 30007.5n {0.6913*vdd} 30010n {0.5000*vdd} 30012.5n {0.3087*vdd} 30015n {0.1464*vdd} 30017.5n {0.0381*vdd} 30020n 0 40000n 0 r=20000n)
 rclk clk_drive clk 1k
 vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
 rpd pd_drive pd 1k

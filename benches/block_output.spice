@@ -1,8 +1,9 @@
 HYDEP output stage, packet charge against CE potential, code pattern and supply current
 .include ../circuits/hydep_output.spice
 
-vclk clk_drive 0 pulse(0 {vdd} 20u 20n 20n 9.98u 20u)
-rclk clk_drive clk 1k
+* the logic's start phase
+vstart start_drive 0 pulse(0 {vdd} 20u 20n 20n 60n 20u)
+rstart start_drive start 1k
 vvref vref_drive 0 0.2
 rvref vref_drive vref 10k
 cvref vref 0 100p
@@ -18,16 +19,16 @@ vsupply vdd 0 {vdd}
 vsupplysink vddsink 0 {vdd}
 vsupplysource vddsource 0 {vdd}
 
-xsink012 clk dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink012 vdd 0 hydep_output
-xsink013 clk dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink013 vdd 0 hydep_output
-xsink019 clk dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink019 vdd 0 hydep_output
-xsink020 clk dn 0 vref vddsink 0 0 0 0 0 vddsink 0 0 0 0 0 cesink020 vddsink 0 hydep_output
-xsink040 clk dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink040 vdd 0 hydep_output
-xsource012 clk 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource012 vdd 0 hydep_output
-xsource013 clk 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource013 vdd 0 hydep_output
-xsource019 clk 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource019 vdd 0 hydep_output
-xsource020 clk 0 up vref vddsource 0 0 0 0 0 vddsource 0 0 0 0 0 cesource020 vddsource 0 hydep_output
-xsource040 clk 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource040 vdd 0 hydep_output
+xsink012 start dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink012 vdd 0 hydep_output
+xsink013 start dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink013 vdd 0 hydep_output
+xsink019 start dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink019 vdd 0 hydep_output
+xsink020 start dn 0 vref vddsink 0 0 0 0 0 vddsink 0 0 0 0 0 cesink020 vddsink 0 hydep_output
+xsink040 start dn 0 vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesink040 vdd 0 hydep_output
+xsource012 start 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource012 vdd 0 hydep_output
+xsource013 start 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource013 vdd 0 hydep_output
+xsource019 start 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource019 vdd 0 hydep_output
+xsource020 start 0 up vref vddsource 0 0 0 0 0 vddsource 0 0 0 0 0 cesource020 vddsource 0 hydep_output
+xsource040 start 0 up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cesource040 vdd 0 hydep_output
 vsink012 cesink012 0 0.12
 vsink013 cesink013 0 0.13
 vsink019 cesink019 0 0.19
@@ -43,7 +44,7 @@ vsource040 cesource040 0 0.40
 .control
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(dn) v(xsink020.cm) v(xsource020.cm) i(vsupplysink) i(vsupplysource) i(vsink012) i(vsink013) i(vsink019) i(vsink020) i(vsink040) i(vsource012) i(vsource013) i(vsource019) i(vsource020) i(vsource040)
+save v(start) v(dn) v(xsink020.cm) v(xsource020.cm) i(vsupplysink) i(vsupplysource) i(vsink012) i(vsink013) i(vsink019) i(vsink020) i(vsink040) i(vsource012) i(vsource013) i(vsource019) i(vsource020) i(vsource040)
 tran 20n 120u 0 100n
 
 * charge of the second held packet
@@ -92,6 +93,6 @@ meas tran end_source when i(vsource020)=100n fall=2
 meas tran supply_sink avg i(vsupplysink) from=20u to=120u
 meas tran supply_source avg i(vsupplysource) from=20u to=120u
 meas tran idle_sink avg i(vsupplysink) from=61u to=80u
-wrdata wave.txt v(clk) v(dn) v(xsink020.cm) v(xsource020.cm) i(vsupplysink) i(vsupplysource) i(vsink012) i(vsink013) i(vsink019) i(vsink020) i(vsink040) i(vsource012) i(vsource013) i(vsource019) i(vsource020) i(vsource040)
+wrdata wave.txt v(start) v(dn) v(xsink020.cm) v(xsource020.cm) i(vsupplysink) i(vsupplysource) i(vsink012) i(vsink013) i(vsink019) i(vsink020) i(vsink040) i(vsource012) i(vsource013) i(vsource019) i(vsource020) i(vsource040)
 .endc
 .end

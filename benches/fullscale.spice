@@ -2,8 +2,9 @@ HYDEP full scale of the output stage, code held for 20 periods at CE 0.12, 0.20 
 .include ../circuits/hydep_output.spice
 
 vsupply vdd 0 {vdd}
-vclk clk_drive 0 pulse(0 {vdd} 20u 20n 20n 9.98u 20u)
-rclk clk_drive clk 1k
+* the logic's start phase, a short pulse after each rising clock edge
+vstart start_drive 0 pulse(0 {vdd} 20u 20n 20n 80n 20u)
+rstart start_drive start 1k
 vvref vref_drive 0 0.2
 rvref vref_drive vref 10k
 cvref vref 0 100p
@@ -18,17 +19,13 @@ rup up_drive up 1k
 vce ce_drive 0 pwl(0 0.12 418u 0.12 418.1u 0.20 818u 0.20 818.1u 0.40
 + 1218u 0.40 1218.1u 0.12 1618u 0.12 1618.1u 0.20 2018u 0.20 2018.1u 0.40)
 vammeter ce ce_drive 0
-xstage clk dn up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 ce vdd 0 hydep_output
+xstage start dn up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 ce vdd 0 hydep_output
 
-* the kit's mos models need a tight charge tolerance, or the step control jumps the clock
-* edges and packets are lost; cshunt and itl4 delay, but do not prevent, a collapse of the
-* step at those edges (doc/failures.rst)
-.option method=gear reltol=1e-3 trtol=1 chgtol=1e-16 cshunt=1e-15 itl4=100
 .control
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(dn) v(up) v(ce) i(vammeter)
-tran 20n 2.43m 0 1u
-wrdata wave.txt v(clk) v(dn) v(up) v(ce) i(vammeter)
+save v(start) v(dn) v(up) v(ce) i(vammeter)
+tran 20n 2.43m 0 100n
+wrdata wave.txt v(start) v(dn) v(up) v(ce) i(vammeter)
 .endc
 .end

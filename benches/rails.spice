@@ -4,7 +4,8 @@ HYDEP floating-rail separation over 100 periods of down codes with no hold
 .include ../circuits/hydep_logic.spice
 
 vsupply vdd 0 {vdd}
-vclk clk_drive 0 pulse(0 {vdd} 20u 20n 20n 9.98u 20u)
+* 20 ns raised-cosine edges, a breakpoint every 2.5 ns
+vclk clk_drive 0 pwl(0n 0 20000n 0 20002.5n {0.0381*vdd} 20005n {0.1464*vdd} 20007.5n {0.3087*vdd} 20010n {0.5000*vdd} 20012.5n {0.6913*vdd} 20015n {0.8536*vdd} 20017.5n {0.9619*vdd} 20020n {vdd} 30000n {vdd} 30002.5n {0.9619*vdd} 30005n {0.8536*vdd} 30007.5n {0.6913*vdd} 30010n {0.5000*vdd} 30012.5n {0.3087*vdd} 30015n {0.1464*vdd} 30017.5n {0.0381*vdd} 30020n 0 40000n 0 r=20000n)
 rclk clk_drive clk 1k
 vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
 rpd pd_drive pd 1k
@@ -18,20 +19,17 @@ rre re_drive re 10k
 cre re 0 1n
 
 xinput re vref rtop rbot xr xv vdd 0 hydep_input
-xcomp clk hold_hi hold_lo pd rtop rbot vdd 0 hydep_comp
-xlogic clk pd xr xv dn up hold_hi hold_lo vdd 0 hydep_logic
+xcomp ck hold_hi hold_lo pd rtop rbot vdd 0 hydep_comp
+xlogic clk pd xr xv dn up hold_hi hold_lo ck start vdd 0 hydep_logic
+cstart start 0 10f
 cdn dn 0 10f
 cup up 0 10f
 
-* the kit's mos models need a tight charge tolerance, or the step control jumps the clock
-* edges and packets are lost; cshunt and itl4 delay, but do not prevent, a collapse of the
-* step at those edges (doc/failures.rst)
-.option method=gear reltol=1e-3 trtol=1 chgtol=1e-16 cshunt=1e-15 itl4=100
 .control
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(pd) v(rtop) v(rbot) v(dn) v(up) v(hold_hi) v(hold_lo)
-tran 20n 2.04m 0 1u
+tran 20n 2.04m 0 100n
 wrdata wave.txt v(clk) v(pd) v(rtop) v(rbot) v(dn) v(up) v(hold_hi) v(hold_lo)
 .endc
 .end

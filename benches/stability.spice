@@ -10,15 +10,11 @@ xcell we re cell_ce randles ifar1=0 ton1=15u ifar2=100n ton2=1020u ifar3=0 ton3=
 * double layers near regulation
 .ic v(xcell.sol_we)=0.2 v(xcell.sol_ce)=0.2 v(cell_ce)=0.165
 
-* the kit's mos models need a tight charge tolerance, or the step control jumps the clock
-* edges and packets are lost; cshunt and itl4 delay, but do not prevent, a collapse of the
-* step at those edges (doc/failures.rst)
-.option method=gear reltol=1e-3 trtol=1 chgtol=1e-16 cshunt=1e-15 itl4=100
 .control
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(pd) v(re) v(we) v(dn_c) v(up_c) i(vce) v(vdd) v(vcore) i(vsupply) i(vcoresupply) v(xdut.hold_hi) v(xdut.hold_lo)
-tran 20n 5.04m 0 1u
+tran 20n 5.04m 0 100n
 wrdata wave.txt v(clk) v(pd) v(re) v(we) v(dn_c) v(up_c) i(vce) v(vdd) v(vcore) i(vsupply) i(vcoresupply) v(xdut.hold_hi) v(xdut.hold_lo)
 .endc
 .end

@@ -103,4 +103,18 @@ xwire_flytop flytop vss cparasitic c=2f
 xwire_flybot flybot vss cparasitic c=2f
 xwire_rtop rtop vss cparasitic c=2f
 xwire_rbot rbot vss cparasitic c=2f
+
+* stack nodes
+xwire_reset reset vss cparasitic c=2f
+xwire_nor1 nor1 vss cparasitic c=2f
+xwire_nor2 nor2 vss cparasitic c=2f
+xwire_flyrail flyrail vss cparasitic c=2f
+xwire_flysupply flysupply vss cparasitic c=2f
+xwire_enhis1 enhis1 vss cparasitic c=2f
+xwire_enhis2 enhis2 vss cparasitic c=2f
+xwire_enlos1 enlos1 vss cparasitic c=2f
+xwire_enlos2 enlos2 vss cparasitic c=2f
+xwire_refilla refilla vss cparasitic c=2f
+xwire_stephimid stephimid vss cparasitic c=2f
+xwire_steplomid steplomid vss cparasitic c=2f
 .ends hydep_comp

@@ -23,4 +23,10 @@ xwire_outr outr vss cparasitic c=2f
 xwire_outv outv vss cparasitic c=2f
 xwire_xr xr vss cparasitic c=2f
 xwire_xv xv vss cparasitic c=2f
+
+* stack nodes
+xwire_ptr ptr vss cparasitic c=2f
+xwire_ntr ntr vss cparasitic c=2f
+xwire_ptv ptv vss cparasitic c=2f
+xwire_ntv ntv vss cparasitic c=2f
 .ends hydep_input

@@ -20,4 +20,7 @@ xwire_drive drive vss cparasitic c=1f
 xp_out out drive_b vcore vcore sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xn_out out drive_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* stack nodes
+xwire_drive_b_top drive_b_top vss cparasitic c=2f
+xwire_drive_top drive_top vss cparasitic c=2f
 .ends hydep_ls

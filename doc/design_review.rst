@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work began, and a second review added cases C1 and C2 on the compensation.
-Each row is a fault that the review showed with a failing case, the fix taken into the design, and the bench or
-run that covers it. In this release the loop benches do not yet run through (doc/failures.rst), so each row
-that they cover stands in signoff/pending with its reason.
+The first landing was then reviewed as a design (L1 to L7), and the plan to repair it once more (P1 to P5).
+Each row is a fault that a review showed with a failing case, the fix taken into the design, and the bench or
+run that covers it. A row whose bench does not yet meet its limit stands in signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,63 @@ that they cover stands in signoff/pending with its reason.
        stays on the rail capacitors.
      - benches/block_input.spice shows the separation flat from period 10 to 100 with no hold code; rails bench
        (100 periods of down codes), rows rail_droop and rail_codes
+   * - L1
+     - Packets depended on the time step. The full-scale bench at trapezoidal integration and default
+       tolerances stepped 280 ns across the output stage's internally delayed clock, the packet flip-flop's
+       master settled in its other state and every other packet was lost (96.7 nA of sink full scale).
+     - blocking
+     - No slow internal edge reaches a latch, and nothing in the output stage is bistable. The packet starts
+       at the end of the logic's start pulse from the registered code and ends at the comparator alone. The
+       option set is the one that the convergence run accepts (doc/simulation.rst).
+     - ``python3 -m measure.convergence fullscale`` (make convergence): 120 periods, the same code in every
+       period, each packet within 0.5% of the tight reference
+   * - L2
+     - The step collapsed while the meter's comparator worked inside the output stage, under 18 option sets.
+       The cause is a Newton excursion that the compiled PSP model does not limit, which ngspice then carries
+       into every retry of the step (doc/simulation.rst).
+     - blocking
+     - No keeper latch and no set-reset latch in the stop path, the comparator's decision held by the meter's
+       own charge, the input stage's outputs sampled only during the start pulse, 2 fF wire loads on internal
+       stack nodes, raised-cosine bench clock edges and a largest step of 100 ns.
+     - reg, startup and stability benches at tt, slow_cold and fast_hot; the open ones stand in
+       signoff/pending
+   * - L3
+     - The loop cost 10 s of CPU a period with about 600 devices, 500 of them switching logic.
+     - blocking for CI
+     - The output stage has 79 devices in place of 210 (trim by static source switches, one gate line a
+       polarity, no clock buffer or delay of its own) and the logic 192 in place of 310 (one flip-flop and one
+       sampler written once, a ripple count for the up inhibit). The loop has 376 devices.
+     - the CPU ledger of doc/simulation.rst, from the sign-off's own times
+   * - L6
+     - The output stage sampled dn on its own delayed clock while the stream carried dn as the logic drove it,
+       so in 9 of 200 periods a packet went out with no code on the stream.
+     - blocking
+     - The packet is enabled by the registered code itself, which the stream carries and which is held for
+       the whole period.
+     - reg bench figure stream_errors, function and function_tt rows (startup bench)
+   * - L7
+     - A current spike at the end of a packet (about -650 nA for 1 us in the first landing, -580 nA for a
+       few nanoseconds in the first rewrite) set the ripple above 12 mV.
+     - blocking
+     - The packet ends at the foot or head switch while the unit gates stay on, and the switch is small and
+       released slowly, so its gate couples little charge onto the units' sources.
+     - vre_ripple row (reg bench)
+   * - P1
+     - A shorter up inhibit would pass up codes in periods 9 to 14 after a packet at 0 nA.
+     - blocking
+     - The inhibit stays at 16 periods; only its device count shrinks (a four-stage ripple count of the
+       falling clock edges, cleared by a down code and stopped at 15).
+     - benches/block_logic.spice (up passes in period 17 after a down in period 1, and in period 38 after a
+       down in period 22, at every corner); reg and stability benches print up_codes
+   * - P2
+     - At 2 s of CPU a loop period the sign-off would need about 210 minutes of CPU against 150.
+     - blocking for CI
+     - A ledger of CPU per bench and corner in doc/simulation.rst; the offset bench ramps at 2 mV a period.
+     - the ledger, against the sign-off's own times
+   * - P5
+     - A stand-in run with the gate-current flag off hides gate leakage and the corners, and the loop once
+       stopped at the input stage's slow node outr, which drove the sampling flip-flops.
+     - risk
+     - No 'tool:' row is used. The input stage's outputs reach the logic only through samplers that are
+       transparent during the start pulse, a few tens of nanoseconds after the clock edge.
+     - reg, startup and stability benches with the kit's models at every corner

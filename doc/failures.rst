@@ -37,32 +37,60 @@ flip-flop that rises at the first edge after power-down.
 Transient step collapsed at clock edges
 ---------------------------------------
 
-The loop benches stop with "Timestep too small" at a clock edge or at the start or end of a packet, at times
-from 30 us to 1.2 ms, with the trouble reported at a node that the bench drives through a resistor (clk, pd,
-dn, vref). Each block alone runs for a few hundred microseconds, and the logic alone runs for 2 ms, so the
-failure rate grows with the number of devices that switch at one edge. These option sets were run on the whole
-loop and on the output stage alone:
+The loop benches of the first release stopped with "Timestep too small" at a clock or packet edge, under every
+option set tried. The cause is in the simulator and in the circuit together. The kit's PSP model, compiled for
+ngspice through OSDI, has no voltage limiting, so a Newton iteration across a switching event can drive a small
+node (often the internal node of a series stack) to tens of volts or to a non-finite value. ngspice then
+restarts the rejected step from that last iterate, because OSDI devices take their starting point from the
+solution vector and not from the stored state, so one non-finite iterate ends the run. The gate-current flag
+only changes how often an excursion ends in a non-finite value. doc/simulation.rst describes how this was
+found. The design now avoids the excursions: fewer switching devices, no bistable circuit that decides between
+clock edges, the slow input decisions sampled only during a short pulse, a 2 fF wire load on every internal
+stack node, raised-cosine clock edges in the benches and a largest step of 100 ns.
 
-* reltol 1e-4 or 1e-3, trtol 1 to 7, trap and gear of order 1 and 2, with or without cshunt of 1 fF, rshunt of
-  1e11 to 1e13 ohm, itl4 of 100, abstol up to 1e-10 and vntol up to 1e-4: every set stops within 1.2 ms.
-* A charge tolerance of 1e-12 or trtol of 50 runs through, but loses or clips packets: one output stage gave
-  0.8 pC and 4.7 pC in alternate periods against 4.55 pC.
-* reltol 1e-3 with trtol 1 and chgtol 1e-16 gives exact packets (4.549 pC against 4.550 pC at reltol 1e-4) but
-  costs about 4 s of CPU a period for the logic alone and still stops, at 211 us in the reg bench and at
-  195 us in the full-scale bench.
+A latch that flipped in a rejected step
+---------------------------------------
 
-The rails bench (input stage, compensation and logic, 100 periods) runs through at all three corners with the
-same setting, in 6.5 to 7.6 minutes, so the stop comes with the output stage and the closed loop. Removing the
-output stage's foot switch, or tying the comparator pair's wells to vdd, delayed the stop but did
-not remove it. As a diagnosis only, the full-scale bench was run once at typical with a private copy of the kit's model
-parameters in which the PSP gate-current switch (swigate) was off. It ran through all 120 periods in about
-6 minutes and gave 220.0 nA of sink and 223.9 nA of source full scale, in line with the block runs. With the
-GIDL or impact-ionisation switch off in its place it still stopped, at 935 us and 275 us. The collapse of the
-step therefore comes with the gate-current part of the model, at gates driven through a resistor (vref, dn) or
-by a slow node. The design keeps the kit's models unchanged, because gate leakage is real and bears on the
-floating rails. The benches keep the exact setting, and the loop rows stand in
-signoff/pending. The next step is to find the gate-current term and bias at which the step collapses, and to cut the
-number of switching nodes in the logic and the output stage's control, which set the cost.
+The first rewrite of the output stage ended a packet with a set-reset latch driven by the meter's
+comparator. In the tight reference run the latch set about 1 us early in some up packets, with no change at
+its inputs, and the packet read 4.00 pC in place of 4.36 pC. A trial step that passed the comparator's
+crossing set the latch, the step was rejected for truncation error, and the retry started from the set latch,
+which is a valid solution of a bistable circuit. The packet now ends with the comparator alone. The meter holds
+its charge and the comparator stays biased until the next period, so nothing is bistable and a retry settles
+to the one solution.
+
+Meter lagged the sink units
+---------------------------
+
+With the sink packet metered by a sink unit through a PMOS mirror, and the source packet by a source unit on
+the source gate line, the mirror lagged the sink units at turn-on and the sink packet came out 6% larger than
+the source packet (4.38 pC against 4.13 pC at CE 0.2 V). The meter units now share the foot and head switches of
+the units they meter, and the packet is ended at that switch, so both packets stop together with their meter.
+Sink and source packets now agree within 0.1% at CE 0.2 V.
+
+Start pulse too short
+---------------------
+
+The logic's start pulse, made from three inverters of 0.5 um or 1 um length, was 3 ns wide at typical, too short
+for the samplers to capture a code after the first edge. Its three inverters are now 4 um long, which gives
+41 ns at typical, 63 ns at slow_cold and 28 ns at fast_hot.
+
+Operating point at slow_cold
+----------------------------
+
+With the head and foot switches off and the unit gates at the rails, the source nodes of the units and the trim
+switches float at DC. At slow_cold the operating point then failed every stepping method and fell back to a
+transient. The option rshunt=1e12 gives every node a 1 Tohm path to ground (0.6 pA at 0.6 V, below the
+devices' own leakage), and the operating point converges by source stepping.
+
+Surge at the end of a packet
+----------------------------
+
+The first foot switch (20 um wide) coupled its falling gate onto the units' sources and raised their gate
+drive for a few nanoseconds. The CE current rose to about -580 nA at every packet end and pulled RE down by
+1.7 mV, so the reg bench read a ripple of 12.18 mV at typical. The foot is now 4 um wide and is released through
+a 4 um long pull-down, and the source side's head likewise. In the tight block run the end of a sink packet now
+peaks at -378 nA against a plateau of -325 nA.
 
 Cell source with a repeated time point
 --------------------------------------
@@ -76,14 +104,6 @@ Sink leakage between packets
 With the sink units' sources on vss, their leakage at fast_hot carried about 1.2 pC a period out of CE between
 packets, a quarter of a packet. A shared foot switch (10 um by 0.5 um, on only during a down packet) now joins
 the units' sources to vss, which cuts it to about 0.38 pC. The remainder is open with the corners.
-
-Current spike at the end of a packet
-------------------------------------
-
-When a packet ends, the unit gates are tied off and their gate-to-drain capacitance gives a spike of about
-10 ns and up to 0.77 uA on CE, tens of femtocoulombs, against the 400 nA peak limit. The tie-off devices use
-L = 1 um to slow the release, which keeps the charge small but not the peak. The plateau is 321 nA to 341 nA.
-This is open. The output stage also draws about 22 nW in the loop at typical, against 20 nW in the budget.
 
 Output reference spread at the corners
 --------------------------------------

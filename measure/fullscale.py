@@ -1,5 +1,5 @@
 """Full scale of the output stage: the down code held for 60 periods, then the up code for 60, with CE held at
-0.12, 0.20 and 0.40 V for 20 periods each.
+0.12, 0.20 and 0.40 V for 20 periods each. A period begins at the rising edge of the start pulse.
 
 The ammeter's current is positive when sourced into CE. The figures are the least mean current over the three
 potentials, sink and source, each counted positive.
@@ -14,8 +14,8 @@ FIRST = {"sink": 1, "source": 61}
 
 def measure(folder):
     waves.check_log(folder / "run.log")
-    data = waves.load(folder / "wave.txt", ["v(clk)", "v(dn)", "i(vammeter)"])
-    periods = loop.Periods.from_edge(data, "v(dn)", rising=True)
+    data = waves.load(folder / "wave.txt", ["v(start)", "v(dn)", "i(vammeter)"])
+    periods = loop.Periods.from_edge(data, "v(dn)", rising=True, clock="v(start)")
     figures = {}
     for side, sign in (("sink", -1), ("source", 1)):
         for index, level in enumerate(POTENTIALS):

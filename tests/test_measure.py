@@ -273,11 +273,12 @@ def test_offset_with_swapped_outputs_is_not_the_answer(tmp_path):
 def fullscale_table(folder, sinks, sources):
     """Sink packets of the given peaks (nA) for 20 periods at each CE potential, then source packets."""
     count = 121
-    time, clock = clock_grid(count)
+    time, _ = clock_grid(count)
     phase = np.mod(time - FIRST_EDGE, PERIOD)
+    start = np.where((time >= FIRST_EDGE) & (phase < 0.25e-6), 0.6, 0.0)
     pulse = ((time >= FIRST_EDGE) & (phase >= 1e-6) & (phase < 16e-6)).astype(float)
     peaks = [-peak for peak in sinks for _ in range(20)] + [peak for peak in sources for _ in range(20)]
-    columns = {"time": time, "v(clk)": clock, "v(dn)": np.where((time < 5e-6) | (time > 1205e-6), 0.0, 0.6),
+    columns = {"time": time, "v(start)": start, "v(dn)": np.where((time < 5e-6) | (time > 1205e-6), 0.0, 0.6),
                "i(vammeter)": 1e-9 * pulse * per_period(time, peaks, delay=0)}
     return write_table(folder, columns)
 

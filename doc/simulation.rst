@@ -1,0 +1,74 @@
+Simulation
+==========
+
+HYDEP is simulated in ngspice 45 with the IHP SG13G2 kit, whose MOS model (PSP 103.6) is compiled for ngspice
+through OSDI. This page explains why the loop benches of the first release stopped, the option set that the
+benches use, the convergence run that justifies it, and the CPU ledger of the sign-off.
+
+Why the transient stopped
+-------------------------
+
+Two properties of the simulator combine.
+
+* The compiled PSP model has no voltage limiting. A Newton iteration that follows a fast switching event can
+  move a node by volts, and a node with a small capacitance (typically the internal node of a series stack)
+  can be driven to tens of volts, or to a non-finite value, before the iteration gives up.
+* After a rejected time step, whether rejected for non-convergence or for truncation error, ngspice restarts
+  the next attempt from the last Newton iterate. The built-in SPICE devices predict their starting point from
+  their stored state in that case, but OSDI devices read the solution vector as it is. An attempt that ended
+  in non-finite values therefore poisons every later attempt, and the step is cut until "Timestep too small".
+  An attempt that ended in the other state of a bistable circuit is carried into the retry as a valid
+  solution, so a latch can change state with no cause in the circuit.
+
+This was found with a build of ngspice 45.2 from its public source, changed only to print large Newton
+excursions and, on request, to restore the last accepted solution before a retry. It served for diagnosis
+only; no figure of the project comes from it and it is not part of the project. The runs that showed it:
+
+* The first release's full-scale bench at ``method=trap reltol=1e-3 xmu=0.3`` stopped at 20 us in ngspice 45.
+  The print showed a Newton iteration at a 369 ns step across the output stage's delayed clock in which node
+  voltages reached thousands of volts and a supply current 1e82 A before the values became non-finite, and
+  every later attempt started from them. With the last accepted
+  solution restored before each retry, the same deck ran all 120 periods in 51 s of CPU.
+* A first rewrite of the output stage ended each packet with a set-reset latch. In the tight reference run
+  two of five up packets ended about 1 us early (4.00 pC against 4.36 pC) while the latch's inputs did not
+  move. With the solution restored after steps rejected for truncation error as well, the five read 4.33 to 4.36 pC.
+* The loop with the new output stage stopped at the same clock edge (530 us) with the kit's models and with a
+  private copy of the model cards in which the gate-current flag was off. The gate current is therefore not
+  the cause, although it can change which excursions end in non-finite values.
+
+The circuit and the benches avoid the excursions.
+
+* No circuit that decides between clock edges is bistable. The output stage ends a packet with its comparator
+  alone (the meter holds its charge and the comparator stays biased until the next period), so a packet end
+  decided in a rejected step is undone by the retry.
+* Slow analog decisions reach no logic node between clock edges. The input stage's outputs are sampled by
+  latches that are transparent only during the start pulse, a few tens of nanoseconds after the rising edge.
+* Internal stack nodes carry an estimated wire load of 2 fF, so a Newton step cannot move them far.
+* The bench clock rises and falls in 20 ns along a raised cosine of eight segments. Each segment ends at a
+  breakpoint, so the integrator crosses every clock edge in steps of a few nanoseconds.
+* The largest time step is 100 ns, so no step can jump across the end of a packet.
+
+Rare stops remain in the closed loop at the corners; signoff/pending lists them with the time of each stop.
+
+Option set
+----------
+
+Every bench runs with ``.option method=trap reltol=1e-3 trtol=1 rshunt=1e12`` (the ``spice.options`` key of
+signoff/hydep.toml) and a largest step of 100 ns in its ``tran`` line. ``rshunt`` gives every node a 1 Tohm path
+to ground (0.6 pA at 0.6 V), so that the floating source nodes of the output units leave the operating point
+defined at slow_cold.
+
+Convergence run
+---------------
+
+``make convergence`` runs the full-scale bench and the first 30 periods of the reg bench twice, at the option
+set above and with ``.option reltol=1e-4 chgtol=1e-17 trtol=1`` added, and compares them period by period
+(measure/convergence.py). It fails on any difference of code and on any packet more than 0.5% away from the
+reference.
+
+CONVERGENCE_TABLE
+
+CPU ledger
+----------
+
+LEDGER_TABLE
