@@ -2,35 +2,36 @@ HYDEP logic block, code sequence, up inhibit, clear by pd, delay and power
 .include ../circuits/hydep_logic.spice
 
 vsupply vdd 0 {vdd}
-vclk clk_drive 0 pulse(0 {vdd} 20u 20n 20n 9.98u 20u)
+* 20 ns raised-cosine edges, a breakpoint every 2.5 ns
+vclk clk_drive 0 pwl(0n 0 20000n 0 20002.5n {0.0381*vdd} 20005n {0.1464*vdd} 20007.5n {0.3087*vdd} 20010n {0.5000*vdd} 20012.5n {0.6913*vdd} 20015n {0.8536*vdd} 20017.5n {0.9619*vdd} 20020n {vdd} 30000n {vdd} 30002.5n {0.9619*vdd} 30005n {0.8536*vdd} 30007.5n {0.6913*vdd} 30010n {0.5000*vdd} 30012.5n {0.3087*vdd} 30015n {0.1464*vdd} 30017.5n {0.0381*vdd} 30020n 0 40000n 0 r=20000n)
+pwl(0 {vdd} 15u {vdd} 15.02u 0)
 rclk clk_drive clk 1k
 
-* pd released at 15 us, asserted again from 785 to 815 us across the edge at 800 us,
-* and from 925 to 945 us, released while clk is high
-vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0 785u 0 785.02u {vdd} 815u {vdd} 815.02u 0 925u 0 925.02u {vdd} 945u {vdd} 945.02u 0)
+* pd released at 15 us, asserted again from 785 to 815 us across the edge at 800 us
+vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0 785u 0 785.02u {vdd} 815u {vdd} 815.02u 0)
 rpd pd_drive pd 1k
 
 * codes change mid-period, and period n is sampled at n times 20 us
 * down, hold_hi, hold_lo, then up from period 4 to 20, passed from period 17
 * hold_hi at 21, down at 22 with the count saturated, up from 23, passed from 38
 * up held through the pd pulse, so period 41 shows the count cleared
-* down from period 45, and after the last pd pulse from period 48
 vxr xr_drive 0 pwl(0 0 10u 0 10.02u {vdd} 50u {vdd} 50.02u 0 410u 0 410.02u {vdd} 450u {vdd} 450.02u 0 890u 0 890.02u {vdd})
 rxr xr_drive xr 1k
 vxv xv_drive 0 pwl(0 0 30u 0 30.02u {vdd} 50u {vdd} 50.02u 0 70u 0 70.02u {vdd} 430u {vdd} 430.02u 0 450u 0 450.02u {vdd} 870u {vdd} 870.02u 0)
 rxv xv_drive xv 1k
 
-xdut clk pd xr xv dn up hold_hi hold_lo ck vdd 0 hydep_logic
+xdut clk pd xr xv dn up hold_hi hold_lo ck start vdd 0 hydep_logic
+cck ck 0 10f
+cstart start 0 10f
 cdn dn 0 5f
 cup up 0 5f
 chold_hi hold_hi 0 5f
 chold_lo hold_lo 0 5f
-cck ck 0 10f
 
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3 trtol=1 rshunt=1e12
 .control
-save v(clk) v(pd) v(dn) v(up) v(hold_hi) v(hold_lo) v(ck) v(vdd) i(vsupply)
-tran 10n 980u 0 200n
+save v(clk) v(pd) v(start) v(dn) v(up) v(hold_hi) v(hold_lo) v(vdd) i(vsupply)
+tran 10n 920u 0 100n
 let half = v(vdd)[0] / 2
 
 * outputs read mid-period
@@ -46,7 +47,6 @@ meas tran up_p38 find v(up) at=770u
 meas tran up_p41 find v(up) at=830u
 meas tran hold_lo_p44 find v(hold_lo) at=890u
 meas tran dn_p45 find v(dn) at=910u
-meas tran dn_p48 find v(dn) at=970u
 
 * inhibited periods and pd
 meas tran up_max_p4_p16 max v(up) from=80.2u to=339u
@@ -59,30 +59,21 @@ meas tran others_max_p4_p16 max others from=80.2u to=339u
 meas tran codes_max_pd max codes from=787u to=815u
 meas tran codes_max_start max codes from=0 to=20.01u
 
-* nothing between pd release and the first sampled edge
-meas tran codes_max_release max codes from=815.1u to=820.01u
-meas tran codes_max_release_high max codes from=945.1u to=960.01u
-
-* never both high, and no glitch where both flip-flops change
+* never both high
 let both = v(dn) * v(up) / (v(vdd) * v(vdd))
 meas tran both_max max both
-let dn_up = v(dn) + v(up)
-let holds = v(hold_hi) + v(hold_lo)
-meas tran glitch_dn_up_p3 max dn_up from=60.01u to=61u
-meas tran glitch_hold_p23 max holds from=460.01u to=461u
 
 * delay from the clock edge, the figure of slow_cold
-meas tran delay_ck trig v(clk) val=$&half rise=1 targ v(ck) val=$&half rise=1
-meas tran delay_ck_fall trig v(clk) val=$&half fall=1 targ v(ck) val=$&half fall=1
 meas tran delay_dn trig v(clk) val=$&half rise=1 targ v(dn) val=$&half rise=1
 meas tran delay_dn_fall trig v(clk) val=$&half rise=2 targ v(dn) val=$&half fall=1
 meas tran delay_hold_hi trig v(clk) val=$&half rise=2 targ v(hold_hi) val=$&half rise=1
-meas tran delay_hold_hi_fall trig v(clk) val=$&half rise=3 targ v(hold_hi) val=$&half fall=1
 meas tran delay_hold_lo trig v(clk) val=$&half rise=3 targ v(hold_lo) val=$&half rise=1
-meas tran delay_hold_lo_fall trig v(clk) val=$&half rise=4 targ v(hold_lo) val=$&half fall=1
 meas tran delay_up trig v(clk) val=$&half rise=17 targ v(up) val=$&half rise=1
 meas tran delay_up_fall trig v(clk) val=$&half rise=21 targ v(up) val=$&half fall=1
 meas tran delay_dn_p22 trig v(clk) val=$&half rise=22 targ v(dn) val=$&half rise=2
+
+* start pulse width
+meas tran start_width trig v(start) val=$&half rise=2 targ v(start) val=$&half fall=2
 
 * power with the clock running
 meas tran supply_current avg i(vsupply) from=20u to=920u

@@ -66,12 +66,15 @@ def tighten(deck):
 # runs
 
 def simulate(bench, corner):
-    """The folder of the deck that signoff writes for the bench, and its ngspice start file."""
+    """The folder of the deck that signoff writes for the bench, and its ngspice start file.
+
+    A row that signoff finds unmet does not stop the comparison, since both decks are run again here and a
+    run that fails is caught there."""
     done = subprocess.run(["signoff", "sim", str(CONFIG), bench, "--corner", corner], cwd=ROOT,
                           capture_output=True, text=True)
     base = ROOT / "build" / "signoff" / f"{CONFIG.stem}.sim.{bench}"
     deck, spiceinit = base / "spec" / bench / corner, base / "spice" / ".spiceinit"
-    if done.returncode or not (deck / "run.sp").is_file() or not spiceinit.is_file():
+    if not (deck / "run.sp").is_file() or not spiceinit.is_file():
         lines = (done.stdout + done.stderr).strip().splitlines() or ["no output"]
         raise SystemExit(f"signoff sim {bench} --corner {corner} failed: {lines[0]}")
     return deck, spiceinit
