@@ -102,17 +102,21 @@ Sink leakage between packets
 ----------------------------
 
 With the sink units' sources on vss, their leakage at fast_hot carried about 1.2 pC a period out of CE between
-packets, a quarter of a packet. A shared foot switch (10 um by 0.5 um, on only during a down packet) now joins
-the units' sources to vss, which cuts it to about 0.38 pC. The remainder is open with the corners.
+packets, a quarter of a packet. A shared foot switch, on only during a down packet, joined the units' sources
+to vss and cut it to about 0.38 pC in the first release. The foot now also ends the packet, and the units'
+sources sit behind static trim switches as well. The leakage between packets has not been measured again and
+is open with the corners.
 
 Output reference spread at the corners
 --------------------------------------
 
 The output stage's reference current is the supply less an NMOS gate voltage across an rhigh resistor. Its
 spread of about 3 times across the corners is wider than the window between Q / 18.7 us and 400 nA. At
-slow_cold the packet does not fit in a period (1.7 pC), and at fast_hot the peak is about 600 nA. The metered
-charge itself does not depend on the resistor. This is open for the release that closes the corners, and
-slow_cold and fast_hot rows of the output stage stand in signoff/pending.
+slow_cold the packet does not fit in a period, and at fast_hot the packet is short and its end is decided late
+against its length. In the sign-off of 2026-12-23 the full scale read 154.5 nA (sink) and 124.6 nA (source) at
+slow_cold and 187.5 nA (sink) at fast_hot, against 213.1 and 217.3 nA at typical. The metered charge itself does
+not depend on the resistor. This is open for the release that closes the corners, and the rows it breaks stand
+in signoff/pending.
 
 Sink packet against CE
 ----------------------

@@ -66,9 +66,67 @@ set above and with ``.option reltol=1e-4 chgtol=1e-17 trtol=1`` added, and compa
 (measure/convergence.py). It fails on any difference of code and on any packet more than 0.5% away from the
 reference.
 
-CONVERGENCE_TABLE
+The full-scale bench (120 periods at typical) passed on 2026-12-23 with an earlier version of the output
+stage (its foot switch 20 um wide): the same code in all 120 periods, the worst packet 0.10% from the
+reference (period 60), 40 s of CPU against 120 s for the reference.
 
 CPU ledger
 ----------
 
-LEDGER_TABLE
+The sign-off of 2026-12-23 (signoff 1.6c, 8 cores, 26 minutes) took 172 minutes of CPU in all, by the
+shell's own count of its children. The table gives each run's time from its deck to its log, which on that
+loaded machine is close to its CPU time. Runs that stopped count to the stop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Periods
+     - tt (s)
+     - slow_cold (s)
+     - fast_hot (s)
+   * - reg
+     - 250
+     - 747
+     - 676
+     - 354 (stopped)
+   * - startup
+     - 300
+     - 910
+     - 831
+     - 982
+   * - stability
+     - 250
+     - 735
+     - 676
+     - 678 (stopped)
+   * - trip_low
+     - 150
+     - 451
+     -
+     -
+   * - rails
+     - 100
+     - 173
+     - 150
+     - 173
+   * - fullscale
+     - 120
+     - 38
+     - 29
+     - 45
+   * - offset, 30 samples
+     - 56 each
+     - about 2600 in all
+     -
+     -
+   * - planted fault (fullscale at three corners)
+     - 120
+     - about 110 in all
+     -
+     -
+
+A loop period costs about 2.8 s, twice the 1.5 s that the budget allows, and the sign-off is 22 minutes of CPU
+over its 150 before the drawn core's and the model's runs are added. Most of the cost is the Newton
+iterations at the 100 ns largest step and at the clock edges, at about 1.5 ms an iteration for the loop's 376
+devices. This is open in signoff/pending (simulation_cost).
