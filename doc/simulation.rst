@@ -70,6 +70,13 @@ The full-scale bench at typical passed on 2026-12-23: the same code in all 120 p
 120 packets 0.20% from the reference (period 49), with 36 s of CPU at the bench's option set against 120 s for
 the reference.
 
+The first 30 periods of the reg bench at typical failed on the same day. The codes of periods 1 to 26 agree,
+but in period 27 one run sends a down packet and the other none (the two codes differ in two periods), and
+the packets that both runs send agree. It took 87 s of CPU at the bench's option set and 485 s for the
+reference. Whether the decision of period 27 sits on the input stage's trip, where a difference of microvolts
+is a fair coin, or is a race in the circuit has not been found yet; it is open in signoff/pending
+(convergence_reg).
+
 CPU ledger
 ----------
 

@@ -31,7 +31,8 @@ far (an open item of the second release), and at fast_hot the reg and stability 
 in their run. signoff/pending lists every open row with its reason and best figure.
 
 The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45), run on
-2026-12-23 on 8 cores in 26 minutes, with 172 minutes of CPU.
+2026-12-23 on 8 cores in 26 minutes, with 172 minutes of CPU (175 in the clean-clone run of .ci/run, with
+the same figures).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
