@@ -105,8 +105,8 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
      - No slow internal edge reaches a latch, and nothing in the output stage is bistable. The packet starts
        at the end of the logic's start pulse from the registered code and ends at the comparator alone. The
        option set is the one that the convergence run accepts (doc/simulation.rst).
-     - ``python3 -m measure.convergence fullscale`` (make convergence): 120 periods, the same code in every
-       period, each packet within 0.5% of the tight reference
+     - make convergence: the full-scale bench passes (120 periods, worst packet 0.20%); the first 30 periods
+       of the reg bench differ in period 27 and stand in signoff/pending (convergence_reg)
    * - L2
      - The step collapsed while the meter's comparator worked inside the output stage, under 18 option sets.
        The cause is a Newton excursion that the compiled PSP model does not limit, which ngspice then carries

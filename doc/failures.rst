@@ -92,6 +92,13 @@ drive for a few nanoseconds. The CE current rose to about -580 nA at every packe
 a 4 um long pull-down, and the source side's head likewise. In the tight block run the end of a sink packet now
 peaks at -378 nA against a plateau of -325 nA.
 
+Reg bench against the tight reference
+-------------------------------------
+
+The convergence run of the first 30 periods of the reg bench at typical gave the same codes as the tight
+reference up to period 26, then a down packet in one run and none in the other in period 27. The cause is not
+found yet, and the item is open in signoff/pending.
+
 Cell source with a repeated time point
 --------------------------------------
 
