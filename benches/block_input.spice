@@ -4,9 +4,13 @@ HYDEP input stage and compensation: trip point, hold steps, rail separation and 
 
 vinput vdd_input 0 {vdd}
 vcomp vdd_comp 0 {vdd}
-* 20 ns raised-cosine edges, a breakpoint every 2.5 ns
-vclk clk_drive 0 pwl(0n 0 20000n 0 20002.5n {0.0381*vdd} 20005n {0.1464*vdd} 20007.5n {0.3087*vdd} 20010n {0.5000*vdd} 20012.5n {0.6913*vdd} 20015n {0.8536*vdd} 20017.5n {0.9619*vdd} 20020n {vdd} 30000n {vdd} 30002.5n {0.9619*vdd} 30005n {0.8536*vdd} 30007.5n {0.6913*vdd} 30010n {0.5000*vdd} 30012.5n {0.3087*vdd} 30015n {0.1464*vdd} 30017.5n {0.0381*vdd} 30020n 0 40000n 0 r=20000n)
-rclk clk_drive clk 1k
+* the logic's phases: phi1 from 70 ns after the rising edge to the falling edge, phi2 from 70 ns after
+* the falling edge to the rising edge, 20 ns edges; clk rises at 20 us and every 20 us after; each repeat
+* starts at 35 us, where nothing moves
+vphi1 phi1 0 pwl(0 0 20060n 0 20080n {vdd} 30000n {vdd} 30020n 0 35000n 0 40060n 0 40080n {vdd} 50000n {vdd} 50020n 0 55000n 0 r=35000n)
+vphi1b phi1b 0 pwl(0 {vdd} 20060n {vdd} 20080n 0 30000n 0 30020n {vdd} 35000n {vdd} 40060n {vdd} 40080n 0 50000n 0 50020n {vdd} 55000n {vdd} r=35000n)
+vphi2 phi2 0 pwl(0 {vdd} 20000n {vdd} 20020n 0 30060n 0 30080n {vdd} 35000n {vdd} 40000n {vdd} 40020n 0 50060n 0 50080n {vdd} 55000n {vdd} r=35000n)
+vphi2b phi2b 0 pwl(0 0 20000n 0 20020n {vdd} 30060n {vdd} 30080n 0 35000n 0 40000n 0 40020n {vdd} 50060n {vdd} 50080n 0 55000n 0 r=35000n)
 vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
 rpd pd_drive pd 1k
 
@@ -27,7 +31,7 @@ vlo lo_drive 0 pwl(0 0 3220.1u 0 3220.12u {vdd} 3620.1u {vdd} 3620.12u 0)
 rlo lo_drive hold_lo 1k
 
 xinput re vref rtop rbot xr xv vdd_input 0 hydep_input
-xcomp clk hold_hi hold_lo pd rtop rbot vdd_comp 0 hydep_comp
+xcomp phi1 phi1b phi2 phi2b hold_hi hold_lo pd rtop rbot vdd_comp 0 hydep_comp
 
 * flip-flop inputs
 cxr xr 0 2f
@@ -37,7 +41,7 @@ cxv xv 0 2f
 .control
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(re) v(vref) v(xr) v(xv) v(rtop) v(rbot) v(hold_hi) v(hold_lo) v(vdd_input) v(vdd_comp) i(vinput) i(vcomp)
+save v(phi1) v(re) v(vref) v(xr) v(xv) v(rtop) v(rbot) v(hold_hi) v(hold_lo) v(vdd_input) v(vdd_comp) i(vinput) i(vcomp)
 tran 20n 4.44m 0 200n
 let re_above = v(re) - v(vref)
 let xr_margin = v(xr) - v(vdd_input) / 2
@@ -74,6 +78,6 @@ meas tran comp_power avg comp_supply from=40u to=1900u
 let total_power = input_power + comp_power
 print total_power
 
-wrdata wave.txt v(clk) v(re) v(vref) v(xr) v(xv) v(rtop) v(rbot) v(hold_hi) v(hold_lo) i(vinput) i(vcomp)
+wrdata wave.txt v(phi1) v(re) v(vref) v(xr) v(xv) v(rtop) v(rbot) v(hold_hi) v(hold_lo) i(vinput) i(vcomp)
 .endc
 .end

@@ -2,9 +2,9 @@ HYDEP logic block, code sequence, up inhibit, clear by pd, delay and power
 .include ../circuits/hydep_logic.spice
 
 vsupply vdd 0 {vdd}
-* 20 ns raised-cosine edges, a breakpoint every 2.5 ns
-vclk clk_drive 0 pwl(0n 0 20000n 0 20002.5n {0.0381*vdd} 20005n {0.1464*vdd} 20007.5n {0.3087*vdd} 20010n {0.5000*vdd} 20012.5n {0.6913*vdd} 20015n {0.8536*vdd} 20017.5n {0.9619*vdd} 20020n {vdd} 30000n {vdd} 30002.5n {0.9619*vdd} 30005n {0.8536*vdd} 30007.5n {0.6913*vdd} 30010n {0.5000*vdd} 30012.5n {0.3087*vdd} 30015n {0.1464*vdd} 30017.5n {0.0381*vdd} 30020n 0 40000n 0 r=20000n)
-pwl(0 {vdd} 15u {vdd} 15.02u 0)
+* 20 ns raised-cosine edges, a breakpoint every 2.5 ns; the repeat starts at 35 us, in the flat low half,
+* since ngspice can lose the breakpoints of a repeat whose start rounds into the cycle before
+vclk clk_drive 0 pwl(0n 0 20000n 0 20002.5n {0.0381*vdd} 20005n {0.1464*vdd} 20007.5n {0.3087*vdd} 20010n {0.5000*vdd} 20012.5n {0.6913*vdd} 20015n {0.8536*vdd} 20017.5n {0.9619*vdd} 20020n {vdd} 30000n {vdd} 30002.5n {0.9619*vdd} 30005n {0.8536*vdd} 30007.5n {0.6913*vdd} 30010n {0.5000*vdd} 30012.5n {0.3087*vdd} 30015n {0.1464*vdd} 30017.5n {0.0381*vdd} 30020n 0 35000n 0 40000n 0 40002.5n {0.0381*vdd} 40005n {0.1464*vdd} 40007.5n {0.3087*vdd} 40010n {0.5000*vdd} 40012.5n {0.6913*vdd} 40015n {0.8536*vdd} 40017.5n {0.9619*vdd} 40020n {vdd} 50000n {vdd} 50002.5n {0.9619*vdd} 50005n {0.8536*vdd} 50007.5n {0.6913*vdd} 50010n {0.5000*vdd} 50012.5n {0.3087*vdd} 50015n {0.1464*vdd} 50017.5n {0.0381*vdd} 50020n 0 55000n 0 r=35000n)
 rclk clk_drive clk 1k
 
 * pd released at 15 us, asserted again from 785 to 815 us across the edge at 800 us
@@ -20,17 +20,21 @@ rxr xr_drive xr 1k
 vxv xv_drive 0 pwl(0 0 30u 0 30.02u {vdd} 50u {vdd} 50.02u 0 70u 0 70.02u {vdd} 430u {vdd} 430.02u 0 450u 0 450.02u {vdd} 870u {vdd} 870.02u 0)
 rxv xv_drive xv 1k
 
-xdut clk pd xr xv dn up hold_hi hold_lo ck start vdd 0 hydep_logic
-cck ck 0 10f
+xdut clk pd xr xv dn up hold_hi hold_lo start phi1 phi1b phi2 phi2b vdd 0 hydep_logic
+* the compensation's switch gates and the route to them
+cphi1 phi1 0 10f
+cphi1b phi1b 0 10f
+cphi2 phi2 0 10f
+cphi2b phi2b 0 10f
 cstart start 0 10f
 cdn dn 0 5f
 cup up 0 5f
 chold_hi hold_hi 0 5f
 chold_lo hold_lo 0 5f
 
-.option method=trap reltol=1e-3 trtol=1 rshunt=1e12
+.option method=gear reltol=1e-3 trtol=1 rshunt=1e12
 .control
-save v(clk) v(pd) v(start) v(dn) v(up) v(hold_hi) v(hold_lo) v(vdd) i(vsupply)
+save v(clk) v(pd) v(start) v(phi1) v(phi2) v(dn) v(up) v(hold_hi) v(hold_lo) v(vdd) i(vsupply)
 tran 10n 920u 0 100n
 let half = v(vdd)[0] / 2
 
@@ -74,6 +78,10 @@ meas tran delay_dn_p22 trig v(clk) val=$&half rise=22 targ v(dn) val=$&half rise
 
 * start pulse width
 meas tran start_width trig v(start) val=$&half rise=2 targ v(start) val=$&half fall=2
+* phase order: phi1 rises after the start pulse ends, phi2 only after phi1 has fallen
+meas tran phi1_after_start trig v(start) val=$&half fall=2 targ v(phi1) val=$&half rise=2
+meas tran phi2_after_phi1 trig v(phi1) val=$&half fall=2 targ v(phi2) val=$&half rise=2
+meas tran phi1_after_phi2 trig v(phi2) val=$&half fall=2 targ v(phi1) val=$&half rise=2
 
 * power with the clock running
 meas tran supply_current avg i(vsupply) from=20u to=920u

@@ -25,7 +25,7 @@ xstage start dn up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 ce vdd 0 hydep_output
 set wr_vecnames
 set wr_singlescale
 save v(start) v(dn) v(up) v(ce) i(vammeter)
-tran 20n 2.43m 0 100n
+tran 20n 2.43m 0 200n
 wrdata wave.txt v(start) v(dn) v(up) v(ce) i(vammeter)
 .endc
 .end

@@ -14,7 +14,7 @@ xcell we re cell_ce randles ifar1=0 ton1=15u ifar2=100n ton2=1020u ifar3=0 ton3=
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(pd) v(re) v(we) v(dn_c) v(up_c) i(vce) v(vdd) v(vcore) i(vsupply) i(vcoresupply) v(xdut.hold_hi) v(xdut.hold_lo)
-tran 20n 5.04m 0 100n
+tran 20n 5.04m 0 200n
 wrdata wave.txt v(clk) v(pd) v(re) v(we) v(dn_c) v(up_c) i(vce) v(vdd) v(vcore) i(vsupply) i(vcoresupply) v(xdut.hold_hi) v(xdut.hold_lo)
 .endc
 .end

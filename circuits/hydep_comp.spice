@@ -1,4 +1,5 @@
-.subckt hydep_comp clk hold_hi hold_lo pd rtop rbot vdd vss
+.subckt hydep_comp phi1 phi1b phi2 phi2b hold_hi hold_lo pd rtop rbot vdd vss
+* phi1 (clock high) and phi2 (clock low) are the logic's non-overlapping phases, with their complements
 
 * rail capacitors
 xctop rtop vss cap_cmim w=44.7u l=44.7u
@@ -11,40 +12,6 @@ xnpdb pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 xpreset rtop pdb vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xnreset2 rbot pd reset vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnreset1 reset pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* non-overlapping phases
-xpclkb clkb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnclkb clkb clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-xpnor1a nor1 clkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpnor1b phi1 late2 nor1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnnor1a phi1 clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnnor1b phi1 late2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-xpnor2a nor2 clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpnor2b phi2 late1 nor2 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnnor2a phi2 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnnor2b phi2 late1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* switch drivers and dead-time delays
-xpphi1b phi1b phi1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnphi1b phi1b phi1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* long inverters give about 7 ns of dead time at fast_hot
-xpdelay1a delay1a phi1b vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xndelay1a delay1a phi1b vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpdelay1b delay1b delay1a vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xndelay1b delay1b delay1a vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xplate1 late1 delay1b vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnlate1 late1 delay1b vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-xpphi2b phi2b phi2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnphi2b phi2b phi2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpdelay2a delay2a phi2b vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xndelay2a delay2a phi2b vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpdelay2b delay2b delay2a vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xndelay2b delay2b delay2a vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xplate2 late2 delay2b vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnlate2 late2 delay2b vss vss sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * flying capacitor, across the rails while clk is high
 xcfly flytop flybot cap_cmim w=25.8u l=25.8u
@@ -92,7 +59,6 @@ xpsteplo1 steplo enlob steplomid vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p 
 xpsteplo2 steplomid enlob rtop vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire loads
-xwire_clk clk vss cparasitic c=2f
 xwire_hold_hi hold_hi vss cparasitic c=2f
 xwire_hold_lo hold_lo vss cparasitic c=2f
 xwire_phi1 phi1 vss cparasitic c=2f
@@ -106,8 +72,6 @@ xwire_rbot rbot vss cparasitic c=2f
 
 * stack nodes
 xwire_reset reset vss cparasitic c=2f
-xwire_nor1 nor1 vss cparasitic c=2f
-xwire_nor2 nor2 vss cparasitic c=2f
 xwire_flyrail flyrail vss cparasitic c=2f
 xwire_flysupply flysupply vss cparasitic c=2f
 xwire_enhis1 enhis1 vss cparasitic c=2f

@@ -92,7 +92,7 @@ xwire_slavekeep_p slavekeep_p vss cparasitic c=2f
 xwire_slavekeep_n slavekeep_n vss cparasitic c=2f
 .ends hydep_logic_toggle
 
-.subckt hydep_logic clk pd xr xv dn up hold_hi hold_lo ck start vdd vss
+.subckt hydep_logic clk pd xr xv dn up hold_hi hold_lo start phi1 phi1b phi2 phi2b vdd vss
 
 * clock and start pulse
 * the start pulse, three long inverters wide, samples the codes and empties the output stage's meter
@@ -112,6 +112,25 @@ xnstartb_a startb ck startb_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad
 xnstartb_b startb_n delay3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpstart start startb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnstart start startb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* shared clock phases for the compensation
+* a fourth long inverter puts the rise of phi1 about one stage after the start pulse ends, so the
+* flying capacitor kicks the rails only once the samplers hold; phi2 waits for the whole chain after
+* the falling edge, so the two phases never overlap
+xpdelay4 delay4 delay3 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xndelay4 delay4 delay3 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpphi1b_a phi1b ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpphi1b_b phi1b delay4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnphi1b_a phi1b ck phi1b_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ two in series, twice the width
+xnphi1b_b phi1b_n delay4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpphi1 phi1 phi1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives the rail switches and the refill gate
+xnphi1 phi1 phi1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpphi2_a phi2_p ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ two in series, twice the width
+xpphi2_b phi2 delay4 phi2_p vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnphi2_a phi2 ck vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnphi2_b phi2 delay4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpphi2b phi2b phi2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives the supply-side switch
+xnphi2b phi2b phi2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * power-down
 xppdb pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -194,6 +213,11 @@ xwire_saturatedb saturatedb vss cparasitic c=1f
 xwire_saturated saturated vss cparasitic c=1f
 xwire_ck ck vss cparasitic c=2f
 xwire_start start vss cparasitic c=2f
+xwire_delay4 delay4 vss cparasitic c=2f
+xwire_phi1 phi1 vss cparasitic c=2f
+xwire_phi1b phi1b vss cparasitic c=2f
+xwire_phi2 phi2 vss cparasitic c=2f
+xwire_phi2b phi2b vss cparasitic c=2f
 xwire_dn dn vss cparasitic c=2f
 xwire_up up vss cparasitic c=2f
 xwire_hold_hi hold_hi vss cparasitic c=2f
@@ -201,6 +225,8 @@ xwire_hold_lo hold_lo vss cparasitic c=2f
 
 * stack nodes
 xwire_startb_n startb_n vss cparasitic c=2f
+xwire_phi1b_n phi1b_n vss cparasitic c=2f
+xwire_phi2_p phi2_p vss cparasitic c=2f
 xwire_dn_p dn_p vss cparasitic c=2f
 xwire_hold_hi_p hold_hi_p vss cparasitic c=2f
 xwire_hold_lo_p hold_lo_p vss cparasitic c=2f

@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before design work began, and a second review added cases C1 and C2 on the compensation.
 The first landing was then reviewed as a design (L1 to L7), and the plan to repair it once more (P1 to P5).
+Runs of the repaired loop found S1 to S3.
 Each row is a fault that a review showed with a failing case, the fix taken into the design, and the bench or
 run that covers it. A row whose bench does not yet meet its limit stands in signoff/pending with its reason.
 
@@ -105,24 +106,26 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
      - No slow internal edge reaches a latch, and nothing in the output stage is bistable. The packet starts
        at the end of the logic's start pulse from the registered code and ends at the comparator alone. The
        option set is the one that the convergence run accepts (doc/simulation.rst).
-     - make convergence: the full-scale bench passes (120 periods, worst packet 0.20%); the first 30 periods
-       of the reg bench differ in period 27 and stand in signoff/pending (convergence_reg)
+     - make convergence: the full-scale bench passes (120 periods, worst packet 0.16%); the first 30 periods
+       of the reg bench differ from period 21 and stand in signoff/pending (convergence_reg)
    * - L2
      - The step collapsed while the meter's comparator worked inside the output stage, under 18 option sets.
        The cause is a Newton excursion that the compiled PSP model does not limit, which ngspice then carries
        into every retry of the step (doc/simulation.rst).
      - blocking
      - No keeper latch and no set-reset latch in the stop path, the comparator's decision held by the meter's
-       own charge, the input stage's outputs sampled only during the start pulse, 2 fF wire loads on internal
-       stack nodes, raised-cosine bench clock edges and a largest step of 100 ns.
+       own charge, the input stage's outputs sampled only during the start pulse, the compensation's phases
+       made by the logic after the samplers hold, 2 fF wire loads on internal stack nodes, raised-cosine bench
+       clock edges whose repeat starts in flat time, and a largest step of 200 ns.
      - reg, startup and stability benches at tt, slow_cold and fast_hot; the open ones stand in
        signoff/pending
    * - L3
      - The loop cost 10 s of CPU a period with about 600 devices, 500 of them switching logic.
      - blocking for CI
      - The output stage has 79 devices in place of 210 (trim by static source switches, one gate line a
-       polarity, no clock buffer or delay of its own) and the logic 192 in place of 310 (one flip-flop and one
-       sampler written once, a ripple count for the up inhibit). The loop has 376 devices.
+       polarity, no clock buffer or delay of its own), the logic 206 in place of 310 (one flip-flop and one
+       sampler written once, a ripple count for the up inhibit, and the compensation's phases), and the
+       compensation 37 in place of 63 (no phase generator of its own). The loop has 364 devices.
      - the CPU ledger of doc/simulation.rst, from the sign-off's own times
    * - L6
      - The output stage sampled dn on its own delayed clock while the stream carried dn as the logic drove it,
@@ -157,3 +160,26 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
      - No 'tool:' row is used. The input stage's outputs reach the logic only through samplers that are
        transparent during the start pulse, a few tens of nanoseconds after the clock edge.
      - reg, startup and stability benches with the kit's models at every corner
+   * - S1
+     - The compensation made its own phases from the clock through a delay line, so its flying capacitor
+       kicked the rails while the samplers were still transparent; the rails drifted 40 to 60 uV from the
+       tight reference within 12 periods of the reg bench and a vref-side decision differed.
+     - risk
+     - The logic makes phi1 and phi2 from the start pulse's delay line, phi1 rising one long stage after the
+       pulse ends and phi2 after the whole line at the falling edge; the compensation lost 26 devices.
+     - benches/block_logic.spice (phi1 rises 19 ns after the pulse at tt, 49 ns at slow_cold, 11 ns at
+       fast_hot; 46 to 137 ns of dead time); make convergence
+   * - S2
+     - The bench clock's PWL repeated from a rising edge, and ngspice lost the breakpoints of a cycle whose
+       start rounded into the cycle before; the stability bench at fast_hot took one 20 ns step across the
+       edge at 540 us and stopped.
+     - blocking
+     - Every bench clock repeats from 35 us, in flat time.
+     - stability bench at fast_hot, which now runs through its 250 periods
+   * - S3
+     - A closed sampler flipped in a step that ngspice retried from a failed Newton iterate, about 250 ns
+       after a rising edge, while the input stage's output moved after the kick.
+     - risk
+     - None yet: a transmission-gate sampler with no stack node stopped the reg bench at typical within 30
+       periods, so the clocked-inverter sampler stays. Open with convergence_reg.
+     - make convergence (reg part)

@@ -46,7 +46,8 @@ solution vector and not from the stored state, so one non-finite iterate ends th
 only changes how often an excursion ends in a non-finite value. doc/simulation.rst describes how this was
 found. The design now avoids the excursions: fewer switching devices, no bistable circuit that decides between
 clock edges, the slow input decisions sampled only during a short pulse, a 2 fF wire load on every internal
-stack node, raised-cosine clock edges in the benches and a largest step of 100 ns.
+stack node, raised-cosine clock edges in the benches and a largest step of 100 ns (200 ns since, see
+below), and later the compensation's phases from the logic and the Gear rule (doc/simulation.rst).
 
 A latch that flipped in a rejected step
 ---------------------------------------
@@ -96,8 +97,46 @@ Reg bench against the tight reference
 -------------------------------------
 
 The convergence run of the first 30 periods of the reg bench at typical gave the same codes as the tight
-reference up to period 26, then a down packet in one run and none in the other in period 27. The cause is not
-found yet, and the item is open in signoff/pending.
+reference up to period 26, then a down packet in one run and none in the other in period 27. Two causes were
+found in runs of 16 to 30 periods at typical.
+
+* The compensation made its own phases from the clock through a delay line, so its flying capacitor met the
+  rails about 15 ns after the rising edge while the samplers were still transparent. The rails then drifted
+  40 to 60 uV from the tight reference within 12 periods, and the vref-side decision (xv) flipped in one
+  run and not in the other. The logic now makes both phases from its start-pulse delay line and phi1 rises
+  only after the pulse ends; the rails then stayed within 30 uV of the reference over the first 16 periods.
+* A sampler that held r = 0 flipped about 250 ns after the rising edge of period 9, while the input stage's
+  output xr rose after the rails were kicked. In the diagnostic build the step there failed its Newton
+  iterations in the down stream's level shifter, and the retry starts from the failed iterate
+  (doc/simulation.rst); in the installed build the retry settled with the latch flipped. A latch of
+  transmission gates, with no stack node, was tried in its place and stopped the reg bench at typical within
+  30 periods, with Newton excursions through the code gates during the start pulse, so the clocked-inverter
+  sampler stays.
+
+The item stays open in signoff/pending (convergence_reg).
+
+Bench clock that lost its breakpoints
+-------------------------------------
+
+The bench clock was a PWL that repeated from 20 us, the start of a rising edge. ngspice 45 finds the position
+in the cycle with floor(), and where an accepted time point lands on a cycle start that rounds into the cycle
+before, no breakpoint of that cycle is set. The stability bench at fast_hot then took one 20 ns step across
+the edge at 540 us, failed to converge at the next step and stopped. Every bench clock now repeats from 35 us,
+in the flat low half, so a lost breakpoint there only delays the next one, which lies in flat time.
+
+Logic block bench that did not parse
+------------------------------------
+
+A fragment of a PWL source stood on a line of its own in benches/block_logic.spice, so the deck did not run.
+It is removed, and the bench runs at the three corners.
+
+Gentle rail switches
+--------------------
+
+Longer rail switches of the flying capacitor (about 0.5 Mohm, rails settling in about 1 us) were tried so that
+the input stage's outputs would move slowly after each kick. The reg and stability benches at fast_hot then ran
+through, but the common mode of the rails drifted by 0.64 mV a period at fast_hot in the block bench and the
+loop lost regulation (mean error 145 mV), so the switches keep their sizes.
 
 Cell source with a repeated time point
 --------------------------------------

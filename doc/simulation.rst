@@ -43,20 +43,54 @@ The circuit and the benches avoid the excursions.
   decided in a rejected step is undone by the retry.
 * Slow analog decisions reach no logic node between clock edges. The input stage's outputs are sampled by
   latches that are transparent only during the start pulse, a few tens of nanoseconds after the rising edge.
+* The logic makes the compensation's two phases from the start pulse's delay line, so the flying capacitor
+  meets the rails only after the samplers hold, and no block has a clock buffer or delay line of its own.
 * Internal stack nodes carry an estimated wire load of 2 fF, so a Newton step cannot move them far.
 * The bench clock rises and falls in 20 ns along a raised cosine of eight segments. Each segment ends at a
-  breakpoint, so the integrator crosses every clock edge in steps of a few nanoseconds.
-* The largest time step is 100 ns, so no step can jump across the end of a packet.
+  breakpoint, so the integrator crosses every clock edge in steps of a few nanoseconds. The clock's PWL
+  repeats from 35 us, in the flat low half: ngspice 45 places a repeated PWL in its cycle with floor(), and
+  where an accepted time point lands on a cycle start that rounds into the cycle before, it sets none of that
+  cycle's breakpoints. With the repeat at the rising edge, the stability bench at fast_hot took one 20 ns step
+  across the edge at 540 us and stopped.
+* The largest time step is 200 ns. In the first 16 periods of the reg bench at typical, 100 ns and 200 ns
+  moved V_RE by the same few microvolts from a reference at reltol 1e-4; 300 ns and 500 ns moved it by 3 to
+  30 uV a packet and changed codes within 10 periods, and 1 us changed them within 6.
 
 Rare stops remain in the closed loop at the corners; signoff/pending lists them with the time of each stop.
 
 Option set
 ----------
 
-Every bench runs with ``.option method=trap reltol=1e-3 trtol=1 rshunt=1e12`` (the ``spice.options`` key of
-signoff/hydep.toml) and a largest step of 100 ns in its ``tran`` line. ``rshunt`` gives every node a 1 Tohm path
+Every bench runs with ``.option method=gear reltol=1e-3 trtol=1 rshunt=1e12`` (the ``spice.options`` key of
+signoff/hydep.toml) and a largest step of 200 ns in its ``tran`` line. ``rshunt`` gives every node a 1 Tohm path
 to ground (0.6 pA at 0.6 V), so that the floating source nodes of the output units leave the operating point
 defined at slow_cold.
+
+The integration rule is the second-order Gear rule. With the present circuits, full-length runs at fast_hot
+on 2026-12-23 gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - reg
+     - stability
+     - startup
+   * - trapezoidal
+     - stops at 3.58 ms
+     - stops at 1.89 ms
+     - stops at 3.16 ms
+   * - trapezoidal, ``xmu=0.4``
+     - runs through
+     - stops at 0.32 ms
+     - runs through
+   * - Gear, second order
+     - runs through
+     - runs through
+     - stops at 5.41 ms
+
+Gear damps the stiff modes that the trapezoidal rule leaves ringing; whether that is why it stops less often
+has not been shown. A stop is rare and chaotic, so three runs a rule only rank the rules. Both rules pass the full-scale convergence run at typical (below).
 
 Convergence run
 ---------------
@@ -66,23 +100,41 @@ set above and with ``.option reltol=1e-4 chgtol=1e-17 trtol=1`` added, and compa
 (measure/convergence.py). It fails on any difference of code and on any packet more than 0.5% away from the
 reference.
 
-The full-scale bench at typical passed on 2026-12-23: the same code in all 120 periods and the worst of the
-120 packets 0.20% from the reference (period 49), with 36 s of CPU at the bench's option set against 120 s for
-the reference.
+On 2026-12-23, with the circuits and the Gear option set above:
 
-The first 30 periods of the reg bench at typical failed on the same day. The codes of periods 1 to 26 agree,
-but in period 27 one run sends a down packet and the other none (the two codes differ in two periods), and
-the packets that both runs send agree. It took 87 s of CPU at the bench's option set and 485 s for the
-reference. Whether the decision of period 27 sits on the input stage's trip, where a difference of microvolts
-is a fair coin, or is a race in the circuit has not been found yet; it is open in signoff/pending
-(convergence_reg).
+* The full-scale bench at typical passed: the same code in all 120 periods and the worst of the 120 packets
+  0.16% from the reference (period 60), with 38 s of CPU at the bench's option set against 175 s for the
+  reference. At the trapezoidal rule it passed as well (worst packet 0.36%, period 33).
+* The first 30 periods of the reg bench at typical failed. The codes agree up to period 20; then the bench's
+  run sends one down packet a period early (period 21) and the next a period late (period 25), and the codes
+  agree again from period 26 to 30. It took 116 s of CPU at the bench's option set and 599 s for the
+  reference. It is open in signoff/pending (convergence_reg).
+
+Shorter runs of the reg bench at typical, with V_RE, the compensation's rails and the input stage's outputs
+written out, found the following.
+
+* The loop's decisions lie 1.4 mV of V_RE apart, and both runs drift: at the bench's tolerances the rails
+  move 10 to 30 uV and V_RE 1 to 15 uV from the reference within 16 periods (trapezoidal rule, 200 ns largest
+  step). In runs on the circuits before the shared phases, reltol 1e-4 with trtol 1 kept them within 1 uV
+  of the reference at 1.65 times the Newton iterations, and reltol 1e-4 with trtol 10, which keeps the
+  product of the two, let them drift as far as the bench's set: the drift follows the truncation tolerance. A decision that lies within that drift of the trip
+  goes either way. Five runs of 16 to 30 periods at the bench's tolerances, on these circuits and the
+  previous ones, all differed from their reference somewhere between periods 9 and 27; one of them is the
+  sampler below.
+* Before the logic made the compensation's phases, its flying capacitor kicked the rails while the samplers
+  were still transparent, and the rails drifted 40 to 60 uV within 12 periods.
+* In one run of 16 periods a closed sampler flipped about 250 ns after a rising edge, as the input stage's
+  output rose after the kick. The diagnostic build showed that step's Newton iterations failing in the down
+  stream's level shifter; the retry starts from the failed iterate, and in the installed build it settled
+  with the latch flipped (doc/failures.rst).
 
 CPU ledger
 ----------
 
-The sign-off of 2026-12-23 (signoff 1.6c, 8 cores, 26 minutes) took 172 minutes of CPU in all, by the
-shell's own count of its children. The table gives each run's time from its deck to its log, which on that
-loaded machine is close to its CPU time. Runs that stopped count to the stop.
+The sign-off of 2026-12-23 (signoff 1.6c, 8 cores, 30 minutes) took 188 minutes of CPU in all, by the
+shell's own count of its children, while the convergence run (30 minutes of CPU) shared the machine. The table
+gives each run's time from its deck to its log, which on that loaded machine is close to its CPU time. Runs
+that stopped count to the stop.
 
 .. list-table::
    :header-rows: 1
@@ -94,46 +146,49 @@ loaded machine is close to its CPU time. Runs that stopped count to the stop.
      - fast_hot (s)
    * - reg
      - 250
-     - 747
-     - 676
-     - 354 (stopped)
+     - 957
+     - 858
+     - 988
    * - startup
      - 300
-     - 910
-     - 831
-     - 982
+     - 1076
+     - 921
+     - 1026 (stopped at period 270)
    * - stability
      - 250
-     - 735
-     - 676
-     - 678 (stopped)
+     - 890
+     - 815
+     - 866
    * - trip_low
      - 150
-     - 451
+     - 568
      -
      -
    * - rails
      - 100
-     - 173
-     - 150
-     - 173
+     - 191
+     - 169
+     - 155
    * - fullscale
      - 120
-     - 38
-     - 29
-     - 45
+     - 41
+     - 25
+     - 49
    * - offset, 30 samples
      - 56 each
-     - about 2600 in all
+     - 3202 in all
      -
      -
    * - planted fault (fullscale at three corners)
      - 120
-     - about 110 in all
+     - 99 in all
      -
      -
 
-A loop period costs about 2.8 s, twice the 1.5 s that the budget allows, and the sign-off is 22 minutes of CPU
-over its 150 before the drawn core's and the model's runs are added. Most of the cost is the Newton
-iterations at the 100 ns largest step and at the clock edges, at about 1.5 ms an iteration for the loop's 376
-devices. This is open in signoff/pending (simulation_cost).
+A loop period costs 3.4 to 3.8 s on that machine, more than twice the 1.5 s that the budget allows, and the
+sign-off is 38 minutes of CPU over its 150 before the drawn core's and the model's runs are added. The cost is
+Newton iterations: about 1500 a loop period at the 200 ns largest step, about 1000 of them within 150 ns of
+the clock edges, where the logic, the compensation's phases and the level shifters switch, and 3 on each
+quiet step, since the compiled model starts each step from the last solution rather than a predicted one. An
+iteration of the loop's 364 devices took 1.75 ms with three runs on the machine and 2.6 ms with eight. This is open in signoff/pending
+(simulation_cost).

@@ -27,54 +27,54 @@ level-shifted to the 1.2 V core, are the measurement of the cell current.
 Every block is in transistors at the schematic level, and every transistor row of the specification has its
 bench. At the typical corner every one of them is met: the loop regulates, starts from rest and follows the
 faradaic steps with the kit's models as they are. At slow_cold and fast_hot the packet reference spreads too
-far (an open item of the second release), and at fast_hot the reg and stability transients still stop once
-in their run. signoff/pending lists every open row with its reason and best figure.
+far (an open item of the second release), and at fast_hot the start-up transient still stops once in its
+run. signoff/pending lists every open row with its reason and best figure.
 
 The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45), run on
-2026-12-23 on 8 cores in 26 minutes, with 172 minutes of CPU (175 in the clean-clone run of .ci/run, with
-the same figures).
+2026-12-23 on 8 cores in 30 minutes, with 188 minutes of CPU, while the convergence run shared the machine.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| vre_error | 4 mV | 0.02 mV | 1.16 mV | stops at 2.24 ms |
-| vre_ripple | 12 mV | 10.93 mV | 12.31 mV | stops at 2.24 ms |
-| power | 100 nW (stretch 40) | 36.3 nW | | |
-| trip_offset (30 samples, mean plus 3 sigma) | 15 mV | 7.0 mV | | |
-| startup | 4 mV | 0.06 mV | 2.62 mV | 8.61 mV |
-| startup_oscillation | 1 cycle | 52 | 19 | 53 |
-| function_tt, function | 0 | 0 | 0 | 1 |
-| stability | 4 mV | 1.96 mV | 3.24 mV | stops at 4.24 ms |
-| full_scale_sink | at least 200 nA | 213.1 nA | 154.5 nA | 187.5 nA |
-| full_scale_source | at least 200 nA | 217.3 nA | 124.6 nA | 205.4 nA |
-| trip_low_settle (project row) | 4 mV | 0.38 mV | | |
+| vre_error | 4 mV | 0.23 mV | 1.24 mV | 3.46 mV |
+| vre_ripple | 12 mV | 10.06 mV | 11.52 mV | 25.49 mV |
+| power | 100 nW (stretch 40) | 36.2 nW | | |
+| trip_offset (30 samples, worst of mean and 3 sigma) | 15 mV | -6.4 mV | | |
+| startup | 4 mV | 0.23 mV | 0.78 mV | stops at 5.41 ms |
+| startup_oscillation | 1 cycle | 35 | 16 | stops at 5.41 ms |
+| function_tt, function | 0 | 0 | 0 | stops at 5.41 ms |
+| stability | 4 mV | 2.20 mV | 4.78 mV | 1.18 mV |
+| full_scale_sink | at least 200 nA | 213.1 nA | 154.9 nA | 187.7 nA |
+| full_scale_source | at least 200 nA | 217.2 nA | 125.0 nA | 205.5 nA |
+| trip_low_settle (project row) | 4 mV | 0.21 mV | | |
 | rail_codes (project row) | 0 | 0 | 0 | 0 |
-| rail_droop (project row) | 50 mV | 0.50 mV | 0.27 mV | 0.02 mV |
+| rail_droop (project row) | 50 mV | 0.17 mV | 0.28 mV | 0.83 mV |
 | gain_error, inl, model_agreement | 3%, 1%, 5% | not built (model) | | |
 
-In the reg bench at typical the loop shows no up code in the measured window, the streams agree with the
-packets in every period, and the WE bias sags 0.07 mV during a packet. The start-up bench gives the first code
-in the first period and V_RE at release within 1 mV of 400 mV at every corner.
+In the reg bench the loop shows no up code in the measured window at any corner, the streams agree with the
+packets in every period, and the WE bias sags 0.07 mV during a packet at typical. The start-up bench gives
+the first code in the first period and V_RE at release within 1 mV of 400 mV at typical and slow_cold.
 
 ## Blocks
 
 | Block | MOS devices | Figure at typical, block bench or sign-off bench |
 |---|---|---|
-| hydep_input | 12 | trip offset 7.0 mV (mean plus 3 sigma of 30 samples, offset bench) |
-| hydep_comp | 63 | rail separation droop 0.50 mV over 100 periods of down codes (rails bench) |
+| hydep_input | 12 | trip offset -6.4 mV (worst of mean and 3 sigma of 30 samples, offset bench) |
+| hydep_comp | 37 | rail separation droop 0.17 mV over 100 periods of down codes (rails bench) |
 | hydep_output | 79 | sink and source packets 4.42 and 4.44 pC at CE 0.2 V in the tight block run |
-| hydep_logic | 192 | clock to code 15 ns (77 ns at slow_cold), start pulse 41 ns, 2.9 nW (block bench) |
+| hydep_logic | 206 | clock to code 13 ns (67 ns at slow_cold), start pulse 51 ns, 3.9 nW (block bench) |
 | hydep_ls | 10, three copies | |
 
-The whole loop has 376 MOS devices, against about 600 in the first release. The output stage ends each
+The whole loop has 364 MOS devices, against about 600 in the first release. The output stage ends each
 packet at its meter's comparator, trims by static switches in the units' sources and pulses one gate line a
-polarity. The logic samples the input stage only during a start pulse after each rising edge, and counts the
-up inhibit with a four-stage ripple count.
+polarity. The logic samples the input stage only during a start pulse after each rising edge, counts the up
+inhibit with a four-stage ripple count, and makes the compensation's two clock phases from the start pulse's
+delay line, so that no block has a clock buffer or delay line of its own.
 
 ## Run time
 
-A loop period costs about 2.8 s of CPU (reg at typical, 250 periods in about 12 minutes). The longest run is
-the start-up bench at fast_hot, 300 periods in 16 minutes of wall time on a loaded machine. The whole sign-off
-took 172 minutes of CPU, above the 150 that keep CI inside 120 minutes on a 2-core machine; this is open in
+A loop period costs 3.4 to 3.8 s of CPU on a loaded 8-core machine (reg at typical, 250 periods in 16
+minutes). The longest run is the start-up bench at typical, 300 periods in 18 minutes. The whole sign-off took
+188 minutes of CPU, above the 150 that keep CI inside 120 minutes on a 2-core machine; this is open in
 signoff/pending (simulation_cost). doc/simulation.rst explains the option set and keeps the CPU ledger.
 
 ## Set-up, run and test
