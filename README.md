@@ -32,6 +32,8 @@ run. signoff/pending lists every open row with its reason and best figure.
 
 The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45), run on
 2026-12-23 on 8 cores in 30 minutes, with 188 minutes of CPU, while the convergence run shared the machine.
+The clean-clone run of .ci/run that followed gave the same figures in 27 minutes on 8 cores, with 187 minutes
+of CPU.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -73,7 +75,8 @@ delay line, so that no block has a clock buffer or delay line of its own.
 ## Run time
 
 A loop period costs 3.4 to 3.8 s of CPU on a loaded 8-core machine (reg at typical, 250 periods in 16
-minutes). The longest run is the start-up bench at typical, 300 periods in 18 minutes. The whole sign-off took
+minutes). The longest single ngspice run is the start-up bench at typical, 300 periods in 18 minutes, and the
+whole of CI took 27 minutes on 8 cores. The whole sign-off took
 188 minutes of CPU, above the 150 that keep CI inside 120 minutes on a 2-core machine; this is open in
 signoff/pending (simulation_cost). doc/simulation.rst explains the option set and keeps the CPU ledger.
 
