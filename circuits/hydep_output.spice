@@ -1,9 +1,10 @@
 .subckt hydep_output start dn up vref trim_dn5 trim_dn4 trim_dn3 trim_dn2 trim_dn1 trim_dn0 trim_up5 trim_up4 trim_up3 trim_up2 trim_up1 trim_up0 ce vdd vss
 
 * packet enables
-* the reference runs for the whole period of a down or up code, so the comparator stays biased
+* the reference runs for the whole of a run of down or up codes, so the comparator stays biased
 * after the packet and holds it ended; nothing here is bistable, so an end decided in a rejected
-* time step cannot survive into the accepted one
+* time step cannot survive into the accepted one; the foot and the head also take act, so neither
+* turns on during the start pulse
 xpidle1 idle_p1 dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpidle2 idle up idle_p1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnidle1 idle dn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -16,24 +17,44 @@ xpactb actb act vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=
 xnactb actb act vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpsinkb1 sinkb dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpsinkb2 sinkb outb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpsinkb3 sinkb act vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnsinkb1 sinkb dn sinkb_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnsinkb2 sinkb_n outb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpsink sink sinkb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnsink sink sinkb vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ slow release of the foot, no kick into ce
+xnsinkb2 sinkb_n outb sinkb_m vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnsinkb3 sinkb_m act vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpsink sink sinkb vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ slow foot, no kick into ce
+xnslow sink vdd sink_n vss sg13_lv_nmos w=0.15u l=16u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ releases the foot after vgn
+xnsink sink_n sinkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcsink sink vss cap_cmim w=5u l=5u  $ about 40 fF, edges of tens of ns
 xpsourceb1 sourceb up vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ slow release of the head
 xpsourceb2 sourceb outb vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpsourceb3 sourceb act vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnsourceb1 sourceb up sourceb_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnsourceb2 sourceb_n outb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnsourceb2 sourceb_n outb sourceb_m vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnsourceb3 sourceb_m act vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * switched reference
-* the unit gates sit on vgn and vgp, the only lines that pulse, and the held code picks the polarity
-xpref rtop actb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xrref rtop vgn vss rhigh w=0.5u l=2925u  $ about 41 nA at tt
-xnref vgn vgn vss vss sg13_lv_nmos w=0.6u l=10u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u  $ four sink units
-xnoff vgn actb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xncopy vgp vgn vss vss sg13_lv_nmos w=0.6u l=10u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
-xpdiode vgp vgp vdd vdd sg13_lv_pmos w=1.2u l=5u ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u  $ four source units
-xpoff vgp act vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* off only at hold, so a run of codes keeps it settled across the start pulses
+xpref rtop idle vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrref rtop refn vss rhigh w=0.5u l=2925u  $ about 41 nA at tt
+xnref refn refn vss vss sg13_lv_nmos w=0.6u l=10u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u  $ four sink units
+xnoff refn idle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xncopy refp refn vss vss sg13_lv_nmos w=0.6u l=10u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+xpdiode refp refp vdd vdd sg13_lv_pmos w=0.48u l=2u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u  $ short, so refp settles fast
+
+* gate lines
+* each line has its own diode, fed by a copy of the reference only during its packet and held at its
+* rail otherwise, so the idle units cannot leak into ce; vgn falls slowly at the packet end, because
+* a fast fall pulls a surge of channel charge out of ce
+xpfeedn feedn sinkb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u  $ under 1 mV at 0.57 V and 0 C
+xpcopyn vgn refp feedn vdd sg13_lv_pmos w=0.48u l=2u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u
+xndiode vgn vgn vss vss sg13_lv_nmos w=0.6u l=10u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u  $ four sink units
+xnrelease vgn sinkb vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ a few hundred ns
+xncopyp vgp refn feedp vss sg13_lv_nmos w=0.6u l=10u ng=4 as=0.204p ad=0.204p ps=3.92u pd=3.92u
+xnfeedp1 feedp up feedp_n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnfeedp2 feedp_n outb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdiode2 vgp vgp vdd vdd sg13_lv_pmos w=1.2u l=5u ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u  $ four source units
+xpreleaseup vgp up vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpreleaseend vgp outb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * sink units, trimmed by static source switches
 xnsink5 ce vgn sinksource5 vss sg13_lv_nmos w=4.8u l=10u ng=32 as=1.632p ad=1.632p ps=31.36u pd=31.36u  $ weak inversion at 0.12 V
@@ -88,14 +109,14 @@ xcmeter cm vss cap_cmim w=20.85u l=20.85u  $ 32 units against one meter unit
 xnclear cm actb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ empties the meter within the start pulse
 
 * comparator against vref
-xptail tail vgp vdd vdd sg13_lv_pmos w=1.2u l=5u ng=4 as=0.408p ad=0.408p ps=5.12u pd=5.12u  $ four source units
+xptail tail refp vdd vdd sg13_lv_pmos w=0.48u l=2u ng=1 as=0.163p ad=0.163p ps=1.64u pd=1.64u  $ the reference current
 xpinmeter na cm tail tail sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ headroom at 0.57 V and 0 C
 xpinref out vref tail tail sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnload na na vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnmirror out na vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnhold out actb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpoutb outb out vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnoutb outb out vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpoutb outb out vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ low threshold, out ends near 0.33 V at fast_hot
+xnoutb outb out vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * wire loads
 xwireidle idle vss cparasitic c=1f
@@ -107,6 +128,8 @@ xwiresinkb sinkb vss cparasitic c=1f
 xwiresink sink vss cparasitic c=2f
 xwiresourceb sourceb vss cparasitic c=2f
 xwirertop rtop vss cparasitic c=1f
+xwirerefn refn vss cparasitic c=1f
+xwirerefp refp vss cparasitic c=1f
 xwirevgn vgn vss cparasitic c=2f
 xwirevgp vgp vss cparasitic c=2f
 xwiresinkfoot sinkfoot vss cparasitic c=1f
@@ -136,4 +159,10 @@ xwirece ce vss cparasitic c=5f
 * stack nodes
 xwiresinkb_n sinkb_n vss cparasitic c=2f
 xwiresourceb_n sourceb_n vss cparasitic c=2f
+xwiresink_n sink_n vss cparasitic c=2f
+xwiresinkb_m sinkb_m vss cparasitic c=2f
+xwiresourceb_m sourceb_m vss cparasitic c=2f
+xwirefeedn feedn vss cparasitic c=2f
+xwirefeedp feedp vss cparasitic c=2f
+xwirefeedp_n feedp_n vss cparasitic c=2f
 .ends hydep_output
