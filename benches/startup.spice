@@ -15,6 +15,7 @@ set wr_vecnames
 set wr_singlescale
 save v(clk) v(pd) v(re) v(we) v(dn_c) v(up_c) i(vce) v(vdd) v(vcore) i(vsupply) i(vcoresupply) v(xdut.hold_hi) v(xdut.hold_lo)
 tran 20n 6.04m 0 200n
+rusage all
 wrdata wave.txt v(clk) v(pd) v(re) v(we) v(dn_c) v(up_c) i(vce) v(vdd) v(vcore) i(vsupply) i(vcoresupply) v(xdut.hold_hi) v(xdut.hold_lo)
 .endc
 .end

@@ -47,6 +47,15 @@ class Periods:
     def extremes(self, name, first, last):
         return signals.extremes(self.waves["time"], self.waves[name], *self.span(first, last))
 
+    def window_means(self, name, first, last, length):
+        """The mean of name over every run of length consecutive periods that starts in first to last."""
+        time, values = self.waves["time"], self.waves[name]
+        integrals = np.array([signals.integral(time, values, *self.span(number, number))
+                              for number in range(first, last + length)])
+        widths = np.diff(self.edges[first - 1:last + length])
+        return np.array([integrals[index:index + length].sum() / widths[index:index + length].sum()
+                         for index in range(last - first + 1)])
+
     def charges(self, name, first, last):
         """The charge of the current name in each period first to last."""
         time, values = self.waves["time"], self.waves[name]
@@ -70,6 +79,30 @@ def packets(periods, first, last, current="i(vce)"):
     """The packet of each period from the counter-electrode charge: positive current is sourced into the cell."""
     charges = periods.charges(current, first, last)
     return [DOWN if charge < -PACKET_C else UP if charge > PACKET_C else NONE for charge in charges]
+
+
+def glitches(periods, name, shortest=1e-6):
+    """Pulses of name, high or low, shorter than shortest, anywhere after the start."""
+    waves = periods.waves
+    if np.ptp(waves[name]) < 0.1:
+        return 0
+    time, values = waves["time"], waves[name]
+    level = signals.middle(values)
+    found = np.sort(np.concatenate([signals.crossings(time, values, level, rising) for rising in (True, False)]))
+    found = found[found > periods.release]
+    return int(np.count_nonzero(np.diff(found) < shortest))
+
+
+def reverse_current(periods, first, last, current="i(vce)"):
+    """The largest CE current of the wrong sign for each period's code, in A: positive current in a down
+    period, negative in an up period, either at hold."""
+    time, values = periods.waves["time"], periods.waves[current]
+    worst = 0.0
+    for number, code in zip(range(first, last + 1), stream_codes(periods, first, last)):
+        low, high = signals.extremes(time, values, *periods.span(number, number))
+        wrong = high if code == DOWN else -low if code == UP else max(high, -low)
+        worst = max(worst, wrong)
+    return worst
 
 
 def stream_errors(periods, first, last):

@@ -1,6 +1,6 @@
 """Figures shared by the closed-loop benches (reg, startup and stability)."""
 
-from . import loop, signals
+from . import loop, signals, waves
 
 NAMES = ["v(clk)", "v(pd)", "v(re)", "v(we)", "v(dn_c)", "v(up_c)", "i(vce)", "v(vdd)", "v(vcore)",
          "i(vsupply)", "i(vcoresupply)", "v(xdut.hold_hi)", "v(xdut.hold_lo)"]
@@ -26,3 +26,14 @@ def duty(periods, first, last):
 
 def cm_cycles(periods, first, last):
     return loop.compensation_cycles(periods, first, last, "v(xdut.hold_hi)", "v(xdut.hold_lo)")
+
+
+def simulator(text, periods):
+    """ngspice's own counts a clock period, over the whole run from time zero."""
+    counts = waves.rusage(text)
+    simulated = periods.waves["time"][-1] / periods.period
+    return {
+        "rejected_per_period": counts["rejected"] / simulated,
+        "rejected_pct": 100 * counts["rejected"] / (counts["accepted"] + counts["rejected"]),
+        "iterations_per_period": counts["iterations"] / simulated,
+    }

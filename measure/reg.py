@@ -2,11 +2,11 @@
 
 from . import loop, loopbench, report, waves
 
-SETTLING, MEASURED = 50, 200
+SETTLING, MEASURED, WINDOW, LENGTH = 50, 200, 20, 250
 
 
 def measure(folder):
-    waves.check_log(folder / "run.log")
+    log = waves.check_log(folder / "run.log")
     periods = loop.Periods.from_edge(waves.load(folder / "wave.txt", loopbench.NAMES), "v(pd)", rising=False)
     first, last = SETTLING + 1, SETTLING + MEASURED
     low, high = periods.extremes("v(re)", first, last)
@@ -19,6 +19,10 @@ def measure(folder):
         "up_codes": loopbench.up_codes(periods, first, last),
         "we_sag_mv": 1e3 * (periods.mean("v(we)", first, last) - we_low),
         "stream_errors": loop.stream_errors(periods, first, last),
+        "code_glitches": loop.glitches(periods, "v(dn_c)") + loop.glitches(periods, "v(up_c)"),
+        "worst_window_mv": 1e3 * max(abs(periods.window_means("v(re)", first, last - WINDOW + 1, WINDOW) - loop.TARGET_V)),
+        "ce_reverse_na": 1e9 * loop.reverse_current(periods, 1, LENGTH),
+        **loopbench.simulator(log, periods),
     }
 
 

@@ -7,11 +7,12 @@ UP_WINDOW = (51, 250)
 
 
 def measure(folder):
-    waves.check_log(folder / "run.log")
+    log = waves.check_log(folder / "run.log")
     periods = loop.Periods.from_edge(waves.load(folder / "wave.txt", loopbench.NAMES), "v(pd)", rising=False)
     figures = {name: loop.error_mv(periods, *window) for name, window in WINDOWS.items()}
     figures["settle_error_mv"] = max(figures.values())
     figures["up_codes"] = loopbench.up_codes(periods, *UP_WINDOW)
+    figures.update(loopbench.simulator(log, periods))
     return figures
 
 

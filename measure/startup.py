@@ -6,7 +6,7 @@ LENGTH, WINDOW, FUNCTION_FROM, EARLY = 300, 20, 201, 100
 
 
 def measure(folder):
-    waves.check_log(folder / "run.log")
+    log = waves.check_log(folder / "run.log")
     periods = loop.Periods.from_edge(waves.load(folder / "wave.txt", loopbench.NAMES), "v(pd)", rising=False)
     return {
         "settle_error_mv": loop.error_mv(periods, LENGTH - WINDOW + 1, LENGTH),
@@ -16,6 +16,7 @@ def measure(folder):
         "vre_release_mv": 1e3 * signals.sample(periods.waves["time"], periods.waves["v(re)"], periods.release),
         "down_packets_100": loop.packets(periods, 1, EARLY).count(loop.DOWN),
         "up_codes": loopbench.up_codes(periods, FUNCTION_FROM, LENGTH),
+        **loopbench.simulator(log, periods),
     }
 
 

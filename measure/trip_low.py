@@ -7,7 +7,7 @@ NAMES = loopbench.NAMES + ["v(vref)"]
 
 
 def measure(folder):
-    waves.check_log(folder / "run.log")
+    log = waves.check_log(folder / "run.log")
     periods = loop.Periods.from_edge(waves.load(folder / "wave.txt", NAMES), "v(pd)", rising=False)
     first = LENGTH - WINDOW + 1
     target = periods.mean("v(vref)", first, LENGTH)
@@ -16,6 +16,7 @@ def measure(folder):
         "first_code_cycle": loop.first_code(periods, LENGTH),
         "raise_steps": int(sum(periods.levels("v(xdut.hold_hi)", 1, LENGTH))),
         "stream_errors": loop.stream_errors(periods, first, LENGTH),
+        **loopbench.simulator(log, periods),
     }
 
 

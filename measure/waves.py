@@ -25,7 +25,30 @@ def check_log(path):
     text = path.read_text(errors="replace")
     if "Transient op started" in text:
         raise MeasureError(f"{path}: the operating point fell back to a transient")
+    for line in text.splitlines():
+        if "Timestep too small" in line:
+            raise MeasureError(f"{path}: the transient stopped: {line.strip()}")
     return text
+
+
+RUSAGE = {"accepted": "Accepted timepoints", "rejected": "Rejected timepoints", "iterations": "Transient iterations"}
+
+
+def rusage(text):
+    """Accepted and rejected time points and transient iterations, as ngspice's 'rusage all' prints them."""
+    counts = {}
+    for line in text.splitlines():
+        name, _, value = line.partition("=")
+        for key, label in RUSAGE.items():
+            if name.strip() == label:
+                try:
+                    counts[key] = int(value.strip())
+                except ValueError:
+                    raise MeasureError(f"unreadable count in '{line.strip()}'") from None
+    missing = [label for key, label in RUSAGE.items() if key not in counts]
+    if missing:
+        raise MeasureError(f"the log has no {', '.join(missing)} (rusage all after tran)")
+    return counts
 
 
 def load(path, names):

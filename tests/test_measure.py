@@ -46,7 +46,7 @@ def packet_current(time, codes, peak=250e-9, width=15e-6):
     return peak * per_period(time, sign, delay=0) * inside
 
 
-def loop_table(folder, codes, vre, holds=None, vdd_na=50.0, core_na=10.0, log="clean.log", vref=None):
+def loop_table(folder, codes, vre, holds=None, vdd_na=50.0, core_na=10.0, log="clean.log", vref=None, edit=None):
     time, clock = clock_grid(len(codes))
     ce = packet_current(time, codes)
     holds = holds or ["none"] * len(codes)
@@ -68,6 +68,8 @@ def loop_table(folder, codes, vre, holds=None, vdd_na=50.0, core_na=10.0, log="c
     }
     if vref is not None:
         columns["v(vref)"] = np.full(time.shape, vref)
+    if edit:
+        edit(columns)
     return write_table(folder, columns, log)
 
 
@@ -183,6 +185,85 @@ def test_reg_known_answers(tmp_path):
     # a 50 uV sag for a quarter of the time sits 37.5 uV under the mean
     assert figures["we_sag_mv"] == pytest.approx(0.0375, abs=0.002)
     assert figures["stream_errors"] == 0
+
+
+def pulse(columns, name, period, start, width, value):
+    """Set name to value for width seconds from start seconds into period."""
+    begin = FIRST_EDGE + (period - 1) * PERIOD + start
+    columns[name] = np.where((columns["time"] >= begin) & (columns["time"] < begin + width), value, columns[name])
+
+
+def test_reg_simulator_counts_a_period(tmp_path):
+    figures = reg.measure(loop_table(tmp_path, regulation_codes(252), sine(0.2, 0.001)))
+    simulated = (FIRST_EDGE + 253 * PERIOD) / PERIOD
+    assert figures["rejected_per_period"] == pytest.approx(5100 / simulated, rel=1e-3)
+    assert figures["iterations_per_period"] == pytest.approx(401874 / simulated, rel=1e-3)
+    assert figures["rejected_pct"] == pytest.approx(100 * 5100 / 30102, rel=1e-3)
+
+
+def test_reg_counts_short_pulses_of_either_level_on_both_streams(tmp_path):
+    codes = regulation_codes(252)
+
+    def edit(columns):
+        pulse(columns, "v(dn_c)", 10, 2e-6, 0.105e-6, 1.2)
+        pulse(columns, "v(dn_c)", 30, 4e-6, 0.9e-6, 0.0)
+        pulse(columns, "v(up_c)", 200, 3e-6, 0.6e-6, 1.2)
+        pulse(columns, "v(up_c)", 220, 3e-6, 1.1e-6, 1.2)
+        pulse(columns, "v(dn_c)", 100, 6e-6, 2.0e-6, 1.2)
+    figures = reg.measure(loop_table(tmp_path, codes, sine(0.2, 0.001), edit=edit))
+    assert figures["code_glitches"] == 3
+    assert reg.measure(loop_table(tmp_path, codes, sine(0.2, 0.001)))["code_glitches"] == 0
+
+
+@pytest.mark.parametrize("high, low", [(1.5, -2.5), (2.5, -1.5)])
+def test_reg_worst_window_slides_and_takes_either_sign(tmp_path, high, low):
+    def vre(time):
+        period = (time - FIRST_EDGE) / PERIOD
+        return 0.2 + 1e-3 * np.where((period >= 132) & (period < 152), high,
+                                      np.where((period >= 203) & (period < 223), low, 0.0))
+    figures = reg.measure(loop_table(tmp_path, regulation_codes(252), vre))
+    assert figures["worst_window_mv"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_reg_worst_window_ignores_settling(tmp_path):
+    def vre(time):
+        return np.where(time < FIRST_EDGE + 50 * PERIOD, 0.25, 0.2005)
+    figures = reg.measure(loop_table(tmp_path, regulation_codes(252), vre))
+    assert figures["worst_window_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("kicks, expected", [((800e-9, -300e-9, 500e-9), 800.0), ((300e-9, -800e-9, 500e-9), 800.0),
+                                             ((300e-9, -200e-9, -600e-9), 600.0)])
+def test_reg_reverse_current_by_code(tmp_path, kicks, expected):
+    codes = ["down" if number % 3 == 0 else "up" if number % 3 == 1 else "none" for number in range(1, 253)]
+    down, up, hold = kicks
+
+    def edit(columns):
+        pulse(columns, "i(vce)", 3, 0.1e-6, 0.25e-6, down)
+        pulse(columns, "i(vce)", 4, 0.1e-6, 0.25e-6, up)
+        pulse(columns, "i(vce)", 5, 0.1e-6, 0.25e-6, hold)
+        # right-sign surges of any size are not counted
+        pulse(columns, "i(vce)", 6, 16.5e-6, 0.25e-6, -900e-9)
+        pulse(columns, "i(vce)", 7, 16.5e-6, 0.25e-6, 900e-9)
+    figures = reg.measure(loop_table(tmp_path, codes, sine(0.2, 0.001), edit=edit))
+    assert figures["ce_reverse_na"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_reg_fails_without_simulator_counts(tmp_path):
+    folder = loop_table(tmp_path, regulation_codes(252), sine(0.2, 0.001))
+    (folder / "run.log").write_text((CASES / "clean.log").read_text().split("Total iterations")[0])
+    with pytest.raises(waves.MeasureError, match="rusage"):
+        reg.measure(folder)
+
+
+def test_garbled_simulator_count_fails():
+    with pytest.raises(waves.MeasureError, match="unreadable"):
+        waves.rusage("Rejected timepoints = many\nAccepted timepoints = 3\nTransient iterations = 9\n")
+
+
+def test_stopped_transient_fails():
+    with pytest.raises(waves.MeasureError, match="stopped"):
+        waves.check_log(CASES / "timestep.log")
 
 
 def test_reg_takes_away_only_sourced_charge(tmp_path):
