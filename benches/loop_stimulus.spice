@@ -6,8 +6,13 @@ vcoresupply vcore 0 {vcore}
 vtrim trim_on 0 {vdd}
 
 .include clock.spice
-vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
-rpd pd_drive pd 1k
+.include retention_driver.spice
+
+* pd from an inverter of the retention domain, on its own supply so that the power figure leaves it out
+vcontrol vdd_control 0 {vdd}
+vpd pd_request 0 pwl(0 0 15u 0 15.02u {vdd})
+rpd pd_request pd_in 1k
+xpd_driver pd_in pd vdd_control 0 retention_driver
 
 vvref vref_drive 0 {vref_target}
 rvref vref_drive vref 10k

@@ -20,6 +20,7 @@ xwire_up up vss cparasitic c=5f
 xwire_hold_hi hold_hi vss cparasitic c=5f
 xwire_hold_lo hold_lo vss cparasitic c=5f
 xwire_clk clk vss cparasitic c=5f
+xwire_pd pd vss cparasitic c=10f
 xwire_phi1 phi1 vss cparasitic c=5f
 xwire_phi1b phi1b vss cparasitic c=5f
 xwire_phi2 phi2 vss cparasitic c=5f
