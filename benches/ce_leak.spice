@@ -16,11 +16,13 @@ rdn dn_drive dn 1k
 vup up_drive 0 pwl(0 0 140.02u 0 140.03u {vdd} 200.02u {vdd} 200.03u 0)
 rup up_drive up 1k
 
-* the ends of the CE range
+* CE held at the ends of its range, each through an ammeter
 xlow start dn up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 celow vdd 0 hydep_output
-vcelow celow 0 0.12
+vcelow celow low_drive 0
+vlow low_drive 0 0.12
 xhigh start dn up vref vdd 0 0 0 0 0 vdd 0 0 0 0 0 cehigh vdd 0 hydep_output
-vcehigh cehigh 0 0.40
+vcehigh cehigh high_drive 0
+vhigh high_drive 0 0.40
 
 .control
 set wr_vecnames
