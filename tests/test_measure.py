@@ -236,38 +236,105 @@ def test_stability_takes_the_worse_window_either_way(tmp_path, high, low):
     assert figures["settle_high_mv"] == pytest.approx(abs(high - 0.2) * 1e3, abs=0.01)
 
 
-def offset_table(folder, above, below, swap=False):
-    """A ramp of 0.225 mV a period from -20 mV to +25 mV and back; down above 'above', up below 'below' (mV)."""
-    count = 420
+CENTRE, HALF, STEP_MV, STILL, SWEEP = 0.211, 8.0, 0.5, 3, 32
+
+
+def offset_table(folder, offset_mv, drift_mv=0.0, lag_mv=0.0, binary=False, swap=False, chatter=False):
+    """RE up and VREF down 0.5 mV a period after 3 still periods, then back, as the offset bench drives them.
+
+    The RE-side trip sits offset_mv above the VREF-side one, both drift by drift_mv a period, and each output
+    lags its input by lag_mv; outputs are linear within 0.5 mV of their trip, or binary."""
+    count = STILL + 2 * SWEEP + 1
     time, clock = clock_grid(count)
-    ramp = np.concatenate((np.full(20, -20.0), np.linspace(-20, 25, 201), np.linspace(25, -20, 201)))[:count]
-    difference = np.interp(time, FIRST_EDGE + PERIOD * np.arange(count), ramp) * 1e-3
-    period_difference = ramp[:count]
-    high_r = np.where(period_difference > above, 1, np.where(period_difference < below, 0, 1))
-    high_v = np.where(period_difference > above, 0, 1)
+    number = np.arange(1, count + 1)
+    rise = np.clip(number - STILL, 0, SWEEP) - np.clip(number - STILL - SWEEP, 0, SWEEP)
+    re = 1e-3 * (-HALF + STEP_MV * rise)
+    vref = -re
+    rising = np.concatenate(([True], np.diff(re) >= 0))
+    lag = np.where(rising, lag_mv, -lag_mv) * 1e-3
+    trip_re = 0.5e-3 * offset_mv + 1e-3 * drift_mv * number + lag
+    trip_vref = -0.5e-3 * offset_mv + 1e-3 * drift_mv * number - lag
+
+    def output(level, trip):
+        if binary:
+            return np.where(level > trip, 0.6, 0.0)
+        return 0.3 + 0.3 * np.clip((level - trip) / 0.5e-3, -1, 1)
+
+    xr, xv = output(re, trip_re), output(vref, trip_vref)
     if swap:
-        high_r, high_v = high_v, high_r
+        xr, xv = xv, xr
+    if chatter:
+        xr[STILL + 2] = 0.6
     columns = {
-        "time": time, "v(clk)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0),
-        "v(re)": 0.2 + difference, "v(vref)": np.full(time.shape, 0.2),
-        "v(xr)": 0.6 * per_period(time, high_r, delay=0.1e-6), "v(xv)": 0.6 * per_period(time, high_v, delay=0.1e-6),
+        "time": time, "v(phi2b)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0),
+        "v(re)": CENTRE + per_period(time, re, delay=0), "v(vref)": CENTRE + per_period(time, vref, delay=0),
+        "v(xr)": per_period(time, xr, delay=0.1e-6), "v(xv)": per_period(time, xv, delay=0.1e-6),
     }
     return write_table(folder, columns)
 
 
-@pytest.mark.parametrize("above, below, expected", [(4.0, -2.0, 1.0), (2.0, -6.0, -2.0)])
-def test_offset_known_answer_and_sign(tmp_path, above, below, expected):
-    figures = offset.measure(offset_table(tmp_path, above, below))
-    assert figures["trip_offset_mv"] == pytest.approx(expected, abs=0.25)
-    assert figures["trip_rise_mv"] > figures["trip_fall_mv"]
+@pytest.mark.parametrize("offset_mv, drift_mv", [(3.0, 0.1), (-2.0, 0.1), (0.4, -0.08)])
+def test_offset_known_answer_and_sign(tmp_path, offset_mv, drift_mv):
+    figures = offset.measure(offset_table(tmp_path, offset_mv, drift_mv=drift_mv, lag_mv=0.2))
+    assert figures["trip_offset_mv"] == pytest.approx(offset_mv, abs=0.02)
+    assert figures["trip_drift_mv"] == pytest.approx(drift_mv, abs=0.005)
+    assert figures["trip_lag_mv"] == pytest.approx(0.2, abs=0.02)
 
 
-def test_offset_with_swapped_outputs_is_not_the_answer(tmp_path):
-    try:
-        figures = offset.measure(offset_table(tmp_path, 4.0, -2.0, swap=True))
-    except waves.MeasureError:
-        return
-    assert abs(figures["trip_offset_mv"] - 1.0) > 1.0
+def test_offset_removes_the_drift_that_the_sweeps_alone_keep(tmp_path):
+    figures = offset.measure(offset_table(tmp_path, 1.0, drift_mv=0.1))
+    assert figures["trip_offset_mv"] == pytest.approx(1.0, abs=0.02)
+    assert abs(0.5 * (figures["offset_rising_mv"] + figures["offset_falling_mv"]) - 1.0) > 0.2
+
+
+@pytest.mark.parametrize("lag_mv", [0.4, -0.4])
+def test_offset_is_the_same_whichever_sweep_reads_higher(tmp_path, lag_mv):
+    figures = offset.measure(offset_table(tmp_path, -1.5, lag_mv=lag_mv))
+    assert figures["trip_offset_mv"] == pytest.approx(-1.5, abs=0.02)
+    assert figures["offset_rising_mv"] - figures["offset_falling_mv"] == pytest.approx(4 * lag_mv, abs=0.05)
+
+
+@pytest.mark.parametrize("offset_mv", [2.7, -1.3])
+def test_offset_of_binary_outputs_within_a_step(tmp_path, offset_mv):
+    figures = offset.measure(offset_table(tmp_path, offset_mv, drift_mv=0.08, lag_mv=0.1, binary=True))
+    assert figures["trip_offset_mv"] == pytest.approx(offset_mv, abs=STEP_MV)
+
+
+def test_offset_with_swapped_outputs_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="wrong way"):
+        offset.measure(offset_table(tmp_path, 2.0, swap=True))
+
+
+def test_offset_with_a_second_crossing_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="times, not once"):
+        offset.measure(offset_table(tmp_path, 2.0, chatter=True))
+
+
+def test_offset_out_of_the_ramp_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="never switches"):
+        offset.measure(offset_table(tmp_path, 18.0))
+
+
+def test_offset_without_its_inputs_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="no log"):
+        offset.measure(tmp_path)
+    (tmp_path / "run.log").write_text((CASES / "clean.log").read_text())
+    with pytest.raises(waves.MeasureError, match="no waveform table"):
+        offset.measure(tmp_path)
+    time, clock = clock_grid(4)
+    write_table(tmp_path, {"time": time, "v(phi2b)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0)})
+    with pytest.raises(waves.MeasureError, match="no vector"):
+        offset.measure(tmp_path)
+    (tmp_path / "wave.txt").write_text((CASES / "garbled_wave.txt").read_text())
+    with pytest.raises(waves.MeasureError, match="garbled"):
+        offset.measure(tmp_path)
+
+
+def test_offset_after_a_transient_operating_point_fails(tmp_path):
+    folder = offset_table(tmp_path, 2.0)
+    (folder / "run.log").write_text((CASES / "transient_op.log").read_text())
+    with pytest.raises(waves.MeasureError, match="transient"):
+        offset.measure(folder)
 
 
 def fullscale_table(folder, sinks, sources):
