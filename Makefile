@@ -1,8 +1,9 @@
 BENCH ?= reg
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
 
-.PHONY: all tables bench test signoff pending convergence
+.PHONY: all tables bench test signoff pending convergence robustness
 
 all: test signoff
 
@@ -20,7 +21,10 @@ signoff:
 
 convergence:
 	$(PYTHON) -m measure.convergence fullscale
-	$(PYTHON) -m measure.convergence reg --periods 30
+	$(PYTHON) -m measure.convergence reg
+
+robustness:
+	$(PYTHON) -m measure.robustness --jobs $(JOBS)
 
 pending:
 	@cat signoff/pending
