@@ -6,10 +6,11 @@ vsupply vdd 0 {vdd}
 vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
 rpd pd_drive pd 1k
 
-* the logic's phases at typical, with its edges, for a clock rising at 20 us and every 20 us after: phi2
-* falls 17 ns after the rising edge and phi1 rises 86 ns after it, phi1 falls 21 ns after the falling edge and
-* phi2 rises 93 ns after it; the edges' rate sets the switches' charge injection and with it the rails' state,
-* so 20 ns edges would move the trip by 4 mV; each repeat starts at 35 us, where nothing moves
+* the logic's phases at typical, edges included
+* phi2 falls 17 ns after each rising edge of the clock (20 us and every 20 us after) and phi1 rises 86 ns after
+* it. phi1 falls 21 ns after the falling edge and phi2 rises 93 ns after it. The edges set the switches' charge
+* injection and with it the rails' state, and 20 ns edges put the trip 4 mV lower. Each repeat starts at 35 us,
+* where nothing moves.
 vphi1 phi1_drive 0 pwl(0 0 20084.9n 0 20087.9n {vdd} 30019.5n {vdd} 30021.5n 0 35000n 0 40084.9n 0 40087.9n {vdd} 50019.5n {vdd} 50021.5n 0 55000n 0 r=35000n)
 rphi1 phi1_drive phi1 1k
 vphi1b phi1b_drive 0 pwl(0 {vdd} 20080.2n {vdd} 20088.2n 0 30017.6n 0 30020.6n {vdd} 35000n {vdd} 40080.2n {vdd} 40088.2n 0 50017.6n 0 50020.6n {vdd} 55000n {vdd} r=35000n)
@@ -21,7 +22,7 @@ rphi2b phi2b_drive phi2b 1k
 
 * RE rises and VREF falls 0.5 mV a period for 32 periods from period 4, then both return, so RE - VREF
 * sweeps -16 to +16 mV and back. Each input sweeps 16 mV about 211 mV, the trip at typical with no hold code,
-* which holds the trips' spread over the samples and their drift of about 0.1 mV a period. Each trip lies
+* which covers the trips' spread over the samples and their drift of about 0.1 mV a period. Each trip lies
 * between two samples 0.5 mV apart, which is the resolution of the offset.
 .param centre=0.211 half=8m
 vvref vref_drive 0 pwl(0 {centre+half} 80u {centre+half} 720u {centre-half} 1360u {centre+half})
@@ -31,7 +32,7 @@ vre re_drive 0 pwl(0 {centre-half} 80u {centre-half} 720u {centre+half} 1360u {c
 rre re_drive re 10k
 cre re 0 1n
 
-* no hold code, so the rails keep the state that release leaves
+* no hold code, so the rails drift freely after release
 xinput re vref rtop rbot xr xv vdd 0 hydep_input
 xcomp phi1 phi1b phi2 phi2b 0 0 pd rtop rbot vdd 0 hydep_comp
 

@@ -66,21 +66,22 @@ def perturb(deck, vref_uv, faradaic_na, shift_ns):
 
 # log
 
-def counts(text, stop):
+def counts(text, stop, ended=False):
     """Transient iterations, accepted and rejected time points from `rusage all`, and where the run ended.
 
-    stop is the transient's stop time, which a run that ran through reached. A stopped run may print no counts,
-    and then they are unknown."""
+    stop is the transient's stop time, which a run that ran through reached. A run that stopped, or that ended
+    with an error (ended), may print no counts and no time, and then they are unknown."""
     stops = STOP.findall(text)
+    stopped = bool(stops) or ended
     try:
-        found = {"stopped": bool(stops), "time": float(stops[0]) if stops else stop}
+        found = {"stopped": bool(stops), "time": float(stops[0]) if stops else np.nan if ended else stop}
     except ValueError:
         raise MeasureError(f"the stop time reads {stops[0]}") from None
-    if not 0 < found["time"] <= stop:
+    if not 0 < found["time"] <= stop and not np.isnan(found["time"]):
         raise MeasureError(f"the run ends at {found['time']:.4g} s, outside 0 to {stop:.4g} s")
     for key, label in COUNTS.items():
         values = re.findall(rf"^\s*{label}\s*=\s*(.*?)\s*$", text, re.MULTILINE)
-        if not values and stops:
+        if not values and stopped:
             found[key] = np.nan
             continue
         if len(values) != 1:
@@ -97,10 +98,11 @@ def measure(folder, code, seconds, stop):
     log = folder / "run.log"
     if not log.is_file():
         raise MeasureError(f"no log in {folder}")
-    found = counts(log.read_text(errors="replace"), stop)
+    table = (folder / "wave.txt").is_file()
+    found = counts(log.read_text(errors="replace"), stop, ended=code != 0 or not table)
     periods = found["time"] / PERIOD
     reasons = [reason for reason, hit in (("Timestep too small", found["stopped"]), (f"exit code {code}", code != 0),
-                                          ("no waveform table", not (folder / "wave.txt").is_file())) if hit]
+                                          ("no waveform table", not table)) if hit]
     return {"stopped": bool(reasons), "reasons": reasons, "time": found["time"], "periods": periods,
             "rejected": found["rejected"] / periods, "iterations": found["iterations"] / periods,
             "cpu": seconds / periods}
@@ -173,7 +175,8 @@ def main():
             unmeasured += 1
             continue
         figures[corner].append(result)
-        outcome = (f"stopped at {1e3 * result['time']:.4g} ms ({', '.join(result['reasons'])})" if result["stopped"]
+        where = "at an unknown time" if np.isnan(result["time"]) else f"at {1e3 * result['time']:.4g} ms"
+        outcome = (f"stopped {where} ({', '.join(result['reasons'])})" if result["stopped"]
                    else f"ran through {1e3 * result['time']:.4g} ms")
         print(f"{corner} case {number} ({describe(case)}): {outcome}, {result['rejected']:.1f} rejected time points, "
               f"{result['iterations']:.0f} iterations and {result['cpu']:.2f} s of CPU a period")

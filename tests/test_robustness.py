@@ -142,3 +142,9 @@ def test_every_case_is_fixed_and_small():
     cases = np.array(robustness.CASES)
     assert len(cases) >= 8 and len(set(map(tuple, cases))) == len(cases)
     assert np.all(np.abs(cases[:, 0]) <= 10) and np.all(np.abs(cases[:, 1]) <= 1) and np.all(np.abs(cases[:, 2]) <= 5)
+
+
+def test_a_run_that_ended_in_an_error_without_counts_is_a_stop(tmp_path):
+    result = robustness.measure(run_folder(tmp_path, "clean.log", table=False), 139, 10.0, STOP)
+    assert result["stopped"] and result["reasons"] == ["exit code 139", "no waveform table"]
+    assert np.isnan(result["time"]) and np.isnan(result["cpu"])
