@@ -52,7 +52,7 @@ def test_a_garbled_log_fails(change, reason):
 
 def test_a_log_without_counts_fails():
     with pytest.raises(MeasureError, match="0 lines"):
-        robustness.counts((CASES / "clean.log").read_text(), STOP)
+        robustness.counts((CASES / "clean.log").read_text().split("Total iterations")[0], STOP)
 
 
 def test_a_stop_after_the_end_fails():
