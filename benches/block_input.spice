@@ -4,13 +4,13 @@ HYDEP input stage and compensation: trip point, hold steps, rail separation and 
 
 vinput vdd_input 0 {vdd}
 vcomp vdd_comp 0 {vdd}
-* the logic's phases: phi1 from 70 ns after the rising edge to the falling edge, phi2 from 70 ns after
-* the falling edge to the rising edge, 20 ns edges; clk rises at 20 us and every 20 us after; each repeat
+* the logic's phases: phi1 from 60 ns after the rising edge to the falling edge, phi2 a pulse from 22 to
+* 63 ns after the falling edge, 5 ns and 20 ns edges; clk rises at 20 us and every 20 us after; each repeat
 * starts at 35 us, where nothing moves
 vphi1 phi1 0 pwl(0 0 20060n 0 20080n {vdd} 30000n {vdd} 30020n 0 35000n 0 40060n 0 40080n {vdd} 50000n {vdd} 50020n 0 55000n 0 r=35000n)
 vphi1b phi1b 0 pwl(0 {vdd} 20060n {vdd} 20080n 0 30000n 0 30020n {vdd} 35000n {vdd} 40060n {vdd} 40080n 0 50000n 0 50020n {vdd} 55000n {vdd} r=35000n)
-vphi2 phi2 0 pwl(0 {vdd} 20000n {vdd} 20020n 0 30060n 0 30080n {vdd} 35000n {vdd} 40000n {vdd} 40020n 0 50060n 0 50080n {vdd} 55000n {vdd} r=35000n)
-vphi2b phi2b 0 pwl(0 0 20000n 0 20020n {vdd} 30060n {vdd} 30080n 0 35000n 0 40000n 0 40020n {vdd} 50060n {vdd} 50080n 0 55000n 0 r=35000n)
+vphi2 phi2 0 pwl(0 0 30022n 0 30027n {vdd} 30058n {vdd} 30063n 0 35000n 0 50022n 0 50027n {vdd} 50058n {vdd} 50063n 0 55000n 0 r=35000n)
+vphi2b phi2b 0 pwl(0 {vdd} 30022n {vdd} 30027n 0 30058n 0 30063n {vdd} 35000n {vdd} 50022n {vdd} 50027n 0 50058n 0 50063n {vdd} 55000n {vdd} r=35000n)
 vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
 rpd pd_drive pd 1k
 

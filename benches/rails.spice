@@ -1,4 +1,4 @@
-HYDEP floating-rail separation over 100 periods of down codes with no hold
+HYDEP floating-rail separation and its swing within a period over 100 periods of down codes with no hold
 .include ../circuits/hydep_input.spice
 .include ../circuits/hydep_comp.spice
 .include ../circuits/hydep_logic.spice
@@ -26,8 +26,8 @@ cup up 0 10f
 .control
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(pd) v(rtop) v(rbot) v(dn) v(up) v(hold_hi) v(hold_lo)
+save v(clk) v(pd) v(rtop) v(rbot) v(vdd) v(dn) v(up) v(hold_hi) v(hold_lo)
 tran 20n 2.04m 0 200n
-wrdata wave.txt v(clk) v(pd) v(rtop) v(rbot) v(dn) v(up) v(hold_hi) v(hold_lo)
+wrdata wave.txt v(clk) v(pd) v(rtop) v(rbot) v(vdd) v(dn) v(up) v(hold_hi) v(hold_lo)
 .endc
 .end

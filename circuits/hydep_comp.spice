@@ -1,9 +1,12 @@
 .subckt hydep_comp phi1 phi1b phi2 phi2b hold_hi hold_lo pd rtop rbot vdd vss
-* phi1 (clock high) and phi2 (clock low) are the logic's non-overlapping phases, with their complements
+* phi1 (clock high) and phi2 (a short pulse after the falling edge) are the logic's non-overlapping phases,
+* with their complements
 
 * rail capacitors
+* the capacitor across the rails holds their separation between refills at fast_hot
 xctop rtop vss cap_cmim w=44.7u l=44.7u
 xcbot rbot vss cap_cmim w=44.7u l=44.7u
+xcacross rtop rbot cap_cmim w=44.7u l=44.7u
 
 * power-down reset
 xppdb pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -13,16 +16,17 @@ xpreset rtop pdb vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68
 xnreset2 rbot pd reset vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnreset1 reset pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* flying capacitor, across the rails while clk is high
+* flying capacitor, across the supply while clk is high and across the rails in the pulse after the
+* falling edge, so the rails move half a period away from the next sample
 xcfly flytop flybot cap_cmim w=25.8u l=25.8u
-xpflyrail flytop phi1b rtop vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xnflyrail1 flybot phi1 flyrail vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnflyrail2 flyrail phi1 rbot vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpflysupply flytop phi2b vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xnflysupply1 flybot phi2 flysupply vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnflysupply2 flysupply phi2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpflyrail flytop phi2b rtop vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ settles within the pulse
+xnflyrail1 flybot phi2 flyrail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnflyrail2 flyrail phi2 rbot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpflysupply flytop phi1b vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xnflysupply1 flybot phi1 flysupply vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnflysupply2 flysupply phi1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* step enables, clk low and a hold code
+* step enables, phi2 and a hold code
 xpenhia enhib phi2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpenhib enhib hold_hi vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpenhic enhib pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

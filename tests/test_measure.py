@@ -310,18 +310,25 @@ def test_trip_low_needs_vref(tmp_path):
         trip_low.measure(loop_table(tmp_path, regulation_codes(152), sine(0.23, 0.001)))
 
 
-def rails_table(folder, missed, drop=0.05):
+def rails_table(folder, missed, drop=0.05, sag=None, supply=0.6, names=None):
+    """Rails whose separation falls by drop from period 10 to 100 and, in each period n listed in sag, sags
+    by sag[n] volts along the period and is refilled at its end."""
     count = 102
     time, clock = clock_grid(count)
     period = (time - FIRST_EDGE) / PERIOD
-    top = 0.6 - drop * np.clip(period - 9, 0, 100) / 91
+    top = supply - drop * np.clip(period - 9, 0, 100) / 91
+    for number, depth in (sag or {}).items():
+        inside = (period >= number - 1) & (period < number)
+        top[inside] -= depth * (period[inside] - (number - 1))
     codes = [0 if number in missed else 1 for number in range(1, count + 1)]
     columns = {
-        "time": time, "v(clk)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0),
-        "v(rtop)": top, "v(rbot)": np.where(period > 100, 0.3, 0.0),
-        "v(dn)": 0.6 * per_period(time, codes), "v(up)": np.zeros(time.shape),
-        "v(hold_hi)": 0.6 * per_period(time, [1 - code for code in codes]), "v(hold_lo)": np.zeros(time.shape),
+        "time": time, "v(clk)": clock, "v(pd)": np.where(time < RELEASE, supply, 0.0),
+        "v(rtop)": top, "v(rbot)": np.where(period > 100, 0.3, 0.0), "v(vdd)": np.full(time.shape, supply),
+        "v(dn)": supply * per_period(time, codes), "v(up)": np.zeros(time.shape),
+        "v(hold_hi)": supply * per_period(time, [1 - code for code in codes]), "v(hold_lo)": np.zeros(time.shape),
     }
+    if names is not None:
+        columns = {name: columns[name] for name in names}
     return write_table(folder, columns)
 
 
@@ -333,6 +340,40 @@ def test_rails_known_answers(tmp_path):
     assert figures["separation_droop_mv"] == pytest.approx(20.0, abs=0.1)
     assert figures["missed_codes"] == 2
     assert figures["hold_codes"] == 2
+
+
+def test_rails_least_separation_against_the_supply(tmp_path):
+    figures = rails.measure(rails_table(tmp_path, missed=set(), drop=0.06, supply=0.66))
+    assert figures["separation_least_v"] == pytest.approx(0.60, abs=1e-3)
+    assert figures["separation_least_pct"] == pytest.approx(100 * 0.60 / 0.66, abs=0.1)
+
+
+def test_rails_least_separation_read_between_edges(tmp_path):
+    # a sag inside period 40 that is refilled before the next edge is invisible at the edges
+    figures = rails.measure(rails_table(tmp_path, missed=set(), drop=0.0, sag={40: 0.12}))
+    assert figures["separation_least_v"] == pytest.approx(0.48, abs=2e-3)
+    assert figures["separation_droop_mv"] == pytest.approx(120.0, abs=2.0)
+    assert figures["separation_swing_mv"] == pytest.approx(120.0, abs=2.0)
+
+
+def test_rails_swing_takes_the_worst_period_in_either_order(tmp_path):
+    early = rails.measure(rails_table(tmp_path / "early", missed=set(), drop=0.0, sag={20: 0.08, 70: 0.03}))
+    late = rails.measure(rails_table(tmp_path / "late", missed=set(), drop=0.0, sag={20: 0.03, 70: 0.08}))
+    assert early["separation_swing_mv"] == pytest.approx(80.0, abs=1.5)
+    assert late["separation_swing_mv"] == pytest.approx(80.0, abs=1.5)
+    assert early["separation_least_v"] == pytest.approx(0.52, abs=2e-3)
+    assert late["separation_least_v"] == pytest.approx(0.52, abs=2e-3)
+
+
+def test_rails_swing_ignores_periods_before_the_tenth(tmp_path):
+    figures = rails.measure(rails_table(tmp_path, missed=set(), drop=0.0, sag={5: 0.2, 50: 0.01}))
+    assert figures["separation_swing_mv"] == pytest.approx(10.0, abs=0.5)
+
+
+def test_rails_needs_the_supply(tmp_path):
+    names = ["time", "v(clk)", "v(pd)", "v(rtop)", "v(rbot)", "v(dn)", "v(up)", "v(hold_hi)", "v(hold_lo)"]
+    with pytest.raises(waves.MeasureError, match="v\\(vdd\\)"):
+        rails.measure(rails_table(tmp_path, missed=set(), names=names))
 
 
 def test_rails_fails_on_garbled_table(tmp_path):
