@@ -114,9 +114,9 @@ xpstart start startb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204
 xnstart start startb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * shared clock phases for the compensation
-* phi1 spans the clock-high phase from one stage after the start pulse; phi2 is a pulse of three long
-* stages after the falling edge, started only once phi1 has fallen, so the rails and the hold steps move
-* only then and settle for half a period before the next sample
+* phi1 spans the clock-high phase from one stage after the start pulse; phi2 is a pulse from one to four
+* long stages after the falling edge, so the rails and the hold steps move only then and settle for half a
+* period before the next sample, and the one stage after the falling edge keeps the phases apart
 xpdelay4 delay4 delay3 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xndelay4 delay4 delay3 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpphi1b_a phi1b ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -125,14 +125,12 @@ xnphi1b_a phi1b ck phi1b_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.1
 xnphi1b_b phi1b_n delay4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpphi1 phi1 phi1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives the supply switches and the refill gate
 xnphi1 phi1 phi1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpphi2_a phi2_p1 ck vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ three in series, three times the width
-xpphi2_b phi2_p2 delay3 phi2_p1 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xpphi2_c phi2 phi1 phi2_p2 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xnphi2_a phi2 ck vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnphi2_b phi2 delay3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnphi2_c phi2 phi1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpphi2b phi2b phi2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives the rail-side switch
-xnphi2b phi2b phi2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpphi2b_a phi2b delay1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpphi2b_b phi2b delay4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnphi2b_a phi2b delay1 phi2b_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ two in series, twice the width
+xnphi2b_b phi2b_n delay4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpphi2 phi2 phi2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives the rail switches and the step enables
+xnphi2 phi2 phi2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * power-down
 xppdb pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -228,8 +226,7 @@ xwire_hold_lo hold_lo vss cparasitic c=2f
 * stack nodes
 xwire_startb_n startb_n vss cparasitic c=2f
 xwire_phi1b_n phi1b_n vss cparasitic c=2f
-xwire_phi2_p1 phi2_p1 vss cparasitic c=2f
-xwire_phi2_p2 phi2_p2 vss cparasitic c=2f
+xwire_phi2b_n phi2b_n vss cparasitic c=2f
 xwire_dn_p dn_p vss cparasitic c=2f
 xwire_hold_hi_p hold_hi_p vss cparasitic c=2f
 xwire_hold_lo_p hold_lo_p vss cparasitic c=2f
