@@ -4,13 +4,12 @@ HYDEP input stage and compensation: trip point, hold steps, rail separation and 
 
 vinput vdd_input 0 {vdd}
 vcomp vdd_comp 0 {vdd}
-* the logic's phases: phi1 from 60 ns after the rising edge to the falling edge, phi2 a pulse from 35 to
-* 80 ns after the falling edge, 5 ns and 20 ns edges; clk rises at 20 us and every 20 us after; each repeat
-* starts at 35 us, where nothing moves
-vphi1 phi1 0 pwl(0 0 20060n 0 20080n {vdd} 30000n {vdd} 30020n 0 35000n 0 40060n 0 40080n {vdd} 50000n {vdd} 50020n 0 55000n 0 r=35000n)
-vphi1b phi1b 0 pwl(0 {vdd} 20060n {vdd} 20080n 0 30000n 0 30020n {vdd} 35000n {vdd} 40060n {vdd} 40080n 0 50000n 0 50020n {vdd} 55000n {vdd} r=35000n)
-vphi2 phi2 0 pwl(0 0 30035n 0 30040n {vdd} 30075n {vdd} 30080n 0 35000n 0 50035n 0 50040n {vdd} 50075n {vdd} 50080n 0 55000n 0 r=35000n)
-vphi2b phi2b 0 pwl(0 {vdd} 30035n {vdd} 30040n 0 30075n 0 30080n {vdd} 35000n {vdd} 50035n {vdd} 50040n 0 50075n 0 50080n {vdd} 55000n {vdd} r=35000n)
+* the logic's phases: phi2 a pulse from 40 to 90 ns after the falling edge, phi1 at all other times
+* with 10 ns gaps; clk rises at 20 us and every 20 us after
+vphi1 phi1 0 pulse({vdd} 0 30005n 10n 10n 85n 20000n)
+vphi1b phi1b 0 pulse(0 {vdd} 30005n 10n 10n 85n 20000n)
+vphi2 phi2 0 pulse(0 {vdd} 30040n 5n 5n 40n 20000n)
+vphi2b phi2b 0 pulse({vdd} 0 30040n 5n 5n 40n 20000n)
 vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
 rpd pd_drive pd 1k
 

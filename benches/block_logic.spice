@@ -75,11 +75,11 @@ meas tran delay_dn_p22 trig v(clk) val=$&half rise=22 targ v(dn) val=$&half rise
 
 * start pulse width
 meas tran start_width trig v(start) val=$&half rise=2 targ v(start) val=$&half fall=2
-* phase order: phi1 rises after the start pulse ends, the phi2 pulse only after phi1 has fallen
-meas tran phi1_after_start trig v(start) val=$&half fall=2 targ v(phi1) val=$&half rise=2
-meas tran phi2_after_phi1 trig v(phi1) val=$&half fall=2 targ v(phi2) val=$&half rise=2
-meas tran phi2_width trig v(phi2) val=$&half rise=2 targ v(phi2) val=$&half fall=2
-meas tran phi1_after_phi2 trig v(phi2) val=$&half fall=1 targ v(phi1) val=$&half rise=2
+* phase order after the first falling edge: phi1 falls, the phi2 pulse, then phi1 rises again
+meas tran phi2_after_phi1 trig v(phi1) val=$&half fall=1 targ v(phi2) val=$&half rise=1
+meas tran phi2_width trig v(phi2) val=$&half rise=1 targ v(phi2) val=$&half fall=1
+meas tran phi1_after_phi2 trig v(phi2) val=$&half fall=1 targ v(phi1) val=$&half rise=1
+meas tran phi1_at_edge min v(phi1) from=39.9u to=40.2u
 
 * power with the clock running
 meas tran supply_current avg i(vsupply) from=20u to=920u

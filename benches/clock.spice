@@ -1,5 +1,13 @@
 * bench clock shared by the loop, offset, rails and logic benches: clk rises at 20 us and every 20 us after
-* 20 ns raised-cosine edges, a breakpoint every 2.5 ns; the repeat starts at 35 us, in the flat low half,
-* since ngspice can lose the breakpoints of a repeat whose start rounds into the cycle before
-vclk clk_drive 0 pwl(0n 0 20000n 0 20002.5n {0.0381*vdd} 20005n {0.1464*vdd} 20007.5n {0.3087*vdd} 20010n {0.5000*vdd} 20012.5n {0.6913*vdd} 20015n {0.8536*vdd} 20017.5n {0.9619*vdd} 20020n {vdd} 30000n {vdd} 30002.5n {0.9619*vdd} 30005n {0.8536*vdd} 30007.5n {0.6913*vdd} 30010n {0.5000*vdd} 30012.5n {0.3087*vdd} 30015n {0.1464*vdd} 30017.5n {0.0381*vdd} 30020n 0 35000n 0 40000n 0 40002.5n {0.0381*vdd} 40005n {0.1464*vdd} 40007.5n {0.3087*vdd} 40010n {0.5000*vdd} 40012.5n {0.6913*vdd} 40015n {0.8536*vdd} 40017.5n {0.9619*vdd} 40020n {vdd} 50000n {vdd} 50002.5n {0.9619*vdd} 50005n {0.8536*vdd} 50007.5n {0.6913*vdd} 50010n {0.5000*vdd} 50012.5n {0.3087*vdd} 50015n {0.1464*vdd} 50017.5n {0.0381*vdd} 50020n 0 55000n 0 r=35000n)
+* 20 ns raised-cosine edges, a breakpoint every 2.5 ns, made as eight pulse sources in series, each one
+* step of the edge; a repeated pwl is not used because ngspice 45 can give it the supply's value for an
+* instant at the start of a repeat, a clock pulse in the middle of the low half
+vclk1 clk_drive clk_step1 pulse(0 {0.0381*vdd} 20000.0n 2.5n 2.5n 9997.5n 20000n)
+vclk2 clk_step1 clk_step2 pulse(0 {0.1083*vdd} 20002.5n 2.5n 2.5n 9997.5n 20000n)
+vclk3 clk_step2 clk_step3 pulse(0 {0.1623*vdd} 20005.0n 2.5n 2.5n 9997.5n 20000n)
+vclk4 clk_step3 clk_step4 pulse(0 {0.1913*vdd} 20007.5n 2.5n 2.5n 9997.5n 20000n)
+vclk5 clk_step4 clk_step5 pulse(0 {0.1913*vdd} 20010.0n 2.5n 2.5n 9997.5n 20000n)
+vclk6 clk_step5 clk_step6 pulse(0 {0.1623*vdd} 20012.5n 2.5n 2.5n 9997.5n 20000n)
+vclk7 clk_step6 clk_step7 pulse(0 {0.1083*vdd} 20015.0n 2.5n 2.5n 9997.5n 20000n)
+vclk8 clk_step7 0 pulse(0 {0.0381*vdd} 20017.5n 2.5n 2.5n 9997.5n 20000n)
 rclk clk_drive clk 1k

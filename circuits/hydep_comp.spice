@@ -1,6 +1,6 @@
 .subckt hydep_comp phi1 phi1b phi2 phi2b hold_hi hold_lo pd rtop rbot vdd vss
-* phi1 (clock high) and phi2 (a short pulse after the falling edge) are the logic's non-overlapping phases,
-* with their complements
+* phi2 (a short pulse after the falling edge) and phi1 (all other times) are the logic's non-overlapping
+* phases, with their complements
 
 * rail capacitors
 * the capacitor across the rails holds their separation between refills at fast_hot
@@ -16,8 +16,8 @@ xpreset rtop pdb vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68
 xnreset2 rbot pd reset vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnreset1 reset pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* flying capacitor, across the supply while clk is high and across the rails in the pulse after the
-* falling edge, so the rails move half a period away from the next sample
+* flying capacitor, across the rails in the pulse after the falling edge and across the supply at all other
+* times, so the rails move half a period away from the next sample
 xcfly flytop flybot cap_cmim w=25.8u l=25.8u
 xpflyrail flytop phi2b rtop vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ settles within the pulse
 xnflyrail1 flybot phi2 flyrail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -43,7 +43,7 @@ xnenloa enlob phi2 enlos1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.10
 xnenlob enlos1 hold_lo enlos2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnenloc enlos2 pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* step refill, clk high or power-down
+* step refill, phi1 or power-down
 xprefilla refilla phi1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xprefillb refill pd refilla vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnrefilla refill phi1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

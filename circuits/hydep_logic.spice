@@ -95,7 +95,7 @@ xwire_slavekeep_n slavekeep_n vss cparasitic c=2f
 .subckt hydep_logic clk pd xr xv dn up hold_hi hold_lo start phi1 phi1b phi2 phi2b vdd vss
 
 * clock and start pulse
-* the start pulse, three long inverters wide, samples the codes and empties the output stage's meter
+* the start pulse, three long inverters wide, launches the packet and empties the output stage's meter
 xpclkb clkb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnclkb clkb clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpck ck clkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -113,24 +113,37 @@ xnstartb_b startb_n delay3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p a
 xpstart start startb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnstart start startb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* sampling pulse, the start pulse's own copy
+* the samplers take no enable from a net that leaves the logic, so that a step that fails its Newton
+* iterations in another block cannot open a sampler whose input has changed since the edge
+xpsampleb_a sampleb ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpsampleb_b sampleb delay3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsampleb_a sampleb ck sampleb_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnsampleb_b sampleb_n delay3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpsample sample sampleb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnsample sample sampleb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * shared clock phases for the compensation
-* phi1 spans the clock-high phase from one stage after the start pulse; phi2 is a pulse from one to four
-* long stages after the falling edge, so the rails and the hold steps move only then and settle for half a
-* period before the next sample, and the one stage after the falling edge keeps the phases apart
+* phi2 is a pulse from one to four long stages after the falling edge, in which the flying capacitor meets
+* the rails and the hold steps are taken; phi1 holds the flying capacitor on the supply at every other
+* time from the fifth stage on, so nothing of the compensation floats or switches at the rising edge, and
+* one long stage keeps the phases apart
 xpdelay4 delay4 delay3 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xndelay4 delay4 delay3 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpphi1b_a phi1b ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpphi1b_b phi1b delay4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnphi1b_a phi1b ck phi1b_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ two in series, twice the width
-xnphi1b_b phi1b_n delay4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpphi1 phi1 phi1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives the supply switches and the refill gate
-xnphi1 phi1 phi1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpdelay5 delay5 delay4 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xndelay5 delay5 delay4 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpphi2b_a phi2b delay1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpphi2b_b phi2b delay4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnphi2b_a phi2b delay1 phi2b_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ two in series, twice the width
 xnphi2b_b phi2b_n delay4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpphi2 phi2 phi2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives the rail switches and the step enables
 xnphi2 phi2 phi2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpphi1b_a phi1b_p ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ two in series, twice the width
+xpphi1b_b phi1b delay5 phi1b_p vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnphi1b_a phi1b ck vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnphi1b_b phi1b delay5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpphi1 phi1 phi1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives the supply switches and the refill gate
+xnphi1 phi1 phi1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * power-down
 xppdb pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -139,9 +152,9 @@ xppdi pdi pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 xnpdi pdi pdb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * samplers
-xsampler xr start startb pdi r rb vdd vss hydep_logic_sample
-xsamplev xv start startb pdb v vb vdd vss hydep_logic_sample_set
-xsampleok saturated start startb pdi ok okb vdd vss hydep_logic_sample
+xsampler xr sample sampleb pdi r rb vdd vss hydep_logic_sample
+xsamplev xv sample sampleb pdb v vb vdd vss hydep_logic_sample_set
+xsampleok saturated sample sampleb pdi ok okb vdd vss hydep_logic_sample
 
 * codes
 xpdn_a dn_p rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -199,6 +212,8 @@ xwire_delay1 delay1 vss cparasitic c=1f
 xwire_delay2 delay2 vss cparasitic c=1f
 xwire_delay3 delay3 vss cparasitic c=1f
 xwire_startb startb vss cparasitic c=1f
+xwire_sampleb sampleb vss cparasitic c=1f
+xwire_sample sample vss cparasitic c=1f
 xwire_pdb pdb vss cparasitic c=1f
 xwire_pdi pdi vss cparasitic c=1f
 xwire_r r vss cparasitic c=1f
@@ -214,6 +229,7 @@ xwire_saturated saturated vss cparasitic c=1f
 xwire_ck ck vss cparasitic c=2f
 xwire_start start vss cparasitic c=2f
 xwire_delay4 delay4 vss cparasitic c=2f
+xwire_delay5 delay5 vss cparasitic c=2f
 xwire_phi1 phi1 vss cparasitic c=2f
 xwire_phi1b phi1b vss cparasitic c=2f
 xwire_phi2 phi2 vss cparasitic c=2f
@@ -225,7 +241,8 @@ xwire_hold_lo hold_lo vss cparasitic c=2f
 
 * stack nodes
 xwire_startb_n startb_n vss cparasitic c=2f
-xwire_phi1b_n phi1b_n vss cparasitic c=2f
+xwire_sampleb_n sampleb_n vss cparasitic c=2f
+xwire_phi1b_p phi1b_p vss cparasitic c=2f
 xwire_phi2b_n phi2b_n vss cparasitic c=2f
 xwire_dn_p dn_p vss cparasitic c=2f
 xwire_hold_hi_p hold_hi_p vss cparasitic c=2f

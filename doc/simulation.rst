@@ -43,8 +43,11 @@ The circuit and the benches avoid the excursions.
   decided in a rejected step is undone by the retry.
 * Slow analog decisions reach no logic node between clock edges. The input stage's outputs are sampled by
   latches that are transparent only during the start pulse, a few tens of nanoseconds after the rising edge.
-* The logic makes the compensation's two phases from the start pulse's delay line, so the flying capacitor
-  meets the rails only after the samplers hold, and no block has a clock buffer or delay line of its own.
+* The logic makes the compensation's two phases from the start pulse's delay line. The flying capacitor
+  meets the supply while the clock is high and the rails only in a pulse of about 40 ns that starts one long
+  delay stage after the falling edge, where the hold steps are also taken. The rails therefore stay still
+  from the start pulse to the falling edge and settle for half a period before the next sample. No block has
+  a clock buffer or delay line of its own.
 * Internal stack nodes carry an estimated wire load of 2 fF, so a Newton step cannot move them far.
 * The bench clock rises and falls in 20 ns along a raised cosine of eight segments. Each segment ends at a
   breakpoint, so the integrator crosses every clock edge in steps of a few nanoseconds. The clock's PWL
