@@ -1,5 +1,5 @@
 .subckt hydep_logic_sample d en enb clear q qb vdd vss
-* transparent only during the start pulse, so a slow input moves no node of the logic between edges
+* transparent only while en is high, a short pulse after the rising edge
 xpin_d in_p d vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpin_c qb enb in_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnin_c qb en in_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -94,8 +94,7 @@ xwire_slavekeep_n slavekeep_n vss cparasitic c=2f
 
 .subckt hydep_logic clk pd xr xv dn up hold_hi hold_lo start phi1 phi1b phi2 phi2b vdd vss
 
-* clock and start pulse
-* the start pulse, three long inverters wide, launches the packet and empties the output stage's meter
+* clock and delay line
 xpclkb clkb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnclkb clkb clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpck ck clkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -106,32 +105,44 @@ xpdelay2 delay2 delay1 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p
 xndelay2 delay2 delay1 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpdelay3 delay3 delay2 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xndelay3 delay3 delay2 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpstartb_a startb ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpstartb_b startb delay3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnstartb_a startb ck startb_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnstartb_b startb_n delay3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpstart start startb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnstart start startb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpdelay4 delay4 delay3 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xndelay4 delay4 delay3 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpdelay5 delay5 delay4 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xndelay5 delay5 delay4 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* sampling pulse, the start pulse's own copy
-* the samplers take no enable from a net that leaves the logic, so that a step that fails its Newton
-* iterations in another block cannot open a sampler whose input has changed since the edge
+* sampling, transfer and start pulses after the rising edge
+* the samplers follow xr and xv for the first three long stages and then hold; once they hold, the
+* transfer pulse copies them into the code latches until the fifth stage, so the codes change once a
+* period from settled values even when an input sat between its levels at the edge; the start pulse
+* ends with the transfer, and no latch takes its enable from a net that leaves the logic
 xpsampleb_a sampleb ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpsampleb_b sampleb delay3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnsampleb_a sampleb ck sampleb_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnsampleb_b sampleb_n delay3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpsample sample sampleb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnsample sample sampleb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpdelay5b delay5b delay5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xndelay5b delay5b delay5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xptransfer_a transfer_p1 delay3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  $ three in series, three times the width
+xptransfer_b transfer_p2 delay5b transfer_p1 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xptransfer_c transfer sample transfer_p2 vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xntransfer_a transfer delay3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xntransfer_b transfer delay5b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xntransfer_c transfer sample vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xptransferb transferb transfer vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xntransferb transferb transfer vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpstartb_a startb ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpstartb_b startb delay5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnstartb_a startb ck startb_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnstartb_b startb_n delay5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpstart start startb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ launches the packet and empties the meter
+xnstart start startb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * shared clock phases for the compensation
 * phi2 is a pulse from one to four long stages after the falling edge, in which the flying capacitor meets
 * the rails and the hold steps are taken; phi1 holds the flying capacitor on the supply at every other
 * time from the fifth stage on, so nothing of the compensation floats or switches at the rising edge, and
 * one long stage keeps the phases apart
-xpdelay4 delay4 delay3 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xndelay4 delay4 delay3 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpdelay5 delay5 delay4 vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xndelay5 delay5 delay4 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xpphi2b_a phi2b delay1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpphi2b_b phi2b delay4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnphi2b_a phi2b delay1 phi2b_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ two in series, twice the width
@@ -151,10 +162,12 @@ xnpdb pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 xppdi pdi pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnpdi pdi pdb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* samplers
-xsampler xr sample sampleb pdi r rb vdd vss hydep_logic_sample
-xsamplev xv sample sampleb pdb v vb vdd vss hydep_logic_sample_set
-xsampleok saturated sample sampleb pdi ok okb vdd vss hydep_logic_sample
+* samplers and code latches
+xsampler xr sample sampleb pdi rsample rsampleb vdd vss hydep_logic_sample
+xsamplev xv sample sampleb pdb vsample vsampleb vdd vss hydep_logic_sample_set
+xlatchr rsample transfer transferb pdi r rb vdd vss hydep_logic_sample
+xlatchv vsample transfer transferb pdb v vb vdd vss hydep_logic_sample_set
+xsampleok saturated transfer transferb pdi ok okb vdd vss hydep_logic_sample
 
 * codes
 xpdn_a dn_p rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -214,6 +227,10 @@ xwire_delay3 delay3 vss cparasitic c=1f
 xwire_startb startb vss cparasitic c=1f
 xwire_sampleb sampleb vss cparasitic c=1f
 xwire_sample sample vss cparasitic c=1f
+xwire_transferb transferb vss cparasitic c=1f
+xwire_transfer transfer vss cparasitic c=1f
+xwire_rsample rsample vss cparasitic c=1f
+xwire_vsample vsample vss cparasitic c=1f
 xwire_pdb pdb vss cparasitic c=1f
 xwire_pdi pdi vss cparasitic c=1f
 xwire_r r vss cparasitic c=1f
@@ -230,6 +247,7 @@ xwire_ck ck vss cparasitic c=2f
 xwire_start start vss cparasitic c=2f
 xwire_delay4 delay4 vss cparasitic c=2f
 xwire_delay5 delay5 vss cparasitic c=2f
+xwire_delay5b delay5b vss cparasitic c=1f
 xwire_phi1 phi1 vss cparasitic c=2f
 xwire_phi1b phi1b vss cparasitic c=2f
 xwire_phi2 phi2 vss cparasitic c=2f
@@ -242,6 +260,8 @@ xwire_hold_lo hold_lo vss cparasitic c=2f
 * stack nodes
 xwire_startb_n startb_n vss cparasitic c=2f
 xwire_sampleb_n sampleb_n vss cparasitic c=2f
+xwire_transfer_p1 transfer_p1 vss cparasitic c=2f
+xwire_transfer_p2 transfer_p2 vss cparasitic c=2f
 xwire_phi1b_p phi1b_p vss cparasitic c=2f
 xwire_phi2b_n phi2b_n vss cparasitic c=2f
 xwire_dn_p dn_p vss cparasitic c=2f
