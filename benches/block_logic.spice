@@ -12,9 +12,10 @@ rpd pd_drive pd 1k
 * down, hold_hi, hold_lo, then up from period 4 to 20, passed from period 17
 * hold_hi at 21, down at 22 with the count saturated, up from 23, passed from 38
 * up held through the pd pulse, so period 41 shows the count cleared
-vxr xr_drive 0 pwl(0 0 10u 0 10.02u {vdd} 50u {vdd} 50.02u 0 410u 0 410.02u {vdd} 450u {vdd} 450.02u 0 890u 0 890.02u {vdd})
+* down at 45, hold_lo at 46, then xr high and xv just above halfway across the edge of period 47
+vxr xr_drive 0 pwl(0 0 10u 0 10.02u {vdd} 50u {vdd} 50.02u 0 410u 0 410.02u {vdd} 450u {vdd} 450.02u 0 890u 0 890.02u {vdd} 910u {vdd} 910.02u 0 930u 0 930.02u {vdd})
 rxr xr_drive xr 1k
-vxv xv_drive 0 pwl(0 0 30u 0 30.02u {vdd} 50u {vdd} 50.02u 0 70u 0 70.02u {vdd} 430u {vdd} 430.02u 0 450u 0 450.02u {vdd} 870u {vdd} 870.02u 0)
+vxv xv_drive 0 pwl(0 0 30u 0 30.02u {vdd} 50u {vdd} 50.02u 0 70u 0 70.02u {vdd} 430u {vdd} 430.02u 0 450u 0 450.02u {vdd} 870u {vdd} 870.02u 0 930u 0 930.02u {0.55*vdd} 950u {0.55*vdd} 950.02u 0)
 rxv xv_drive xv 1k
 
 xdut clk pd xr xv dn up hold_hi hold_lo start phi1 phi1b phi2 phi2b vdd 0 hydep_logic
@@ -32,7 +33,7 @@ chold_lo hold_lo 0 5f
 .option method=gear reltol=1e-3 trtol=1 rshunt=1e12
 .control
 save v(clk) v(pd) v(start) v(phi1) v(phi2) v(dn) v(up) v(hold_hi) v(hold_lo) v(vdd) i(vsupply)
-tran 10n 920u 0 100n
+tran 10n 960u 0 100n
 let half = v(vdd)[0] / 2
 
 * outputs read mid-period
@@ -59,6 +60,14 @@ let others = v(dn) + v(hold_hi) + v(hold_lo)
 meas tran others_max_p4_p16 max others from=80.2u to=339u
 meas tran codes_max_pd max codes from=787u to=815u
 meas tran codes_max_start max codes from=0 to=20.01u
+
+* an input between its levels at the edge of period 47 changes dn at most once in that period
+let dn_high = v(dn) gt half
+let last = length(time) - 1
+let dn_step = abs(dn_high[1,last] - dn_high[0,last - 1])
+let in_p47 = (time[1,last] gt 939.9u) and (time[1,last] lt 959.9u)
+let dn_changes_p47 = mean(dn_step * in_p47) * last
+print dn_changes_p47
 
 * never both high
 let both = v(dn) * v(up) / (v(vdd) * v(vdd))

@@ -113,8 +113,9 @@ xndelay5 delay5 delay4 vss vss sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051
 * sampling, transfer and start pulses after the rising edge
 * the samplers follow xr and xv for the first three long stages and then hold; once they hold, the
 * transfer pulse copies them into the code latches until the fifth stage, so the codes change once a
-* period from settled values even when an input sat between its levels at the edge; the start pulse
-* ends with the transfer, and no latch takes its enable from a net that leaves the logic
+* period from settled values even when an input sat between its levels at the edge; the start pulse is
+* the transfer pulse buffered, so the output stage empties its meter and launches a packet only on the
+* new code, and no latch takes its enable from a net that leaves the logic
 xpsampleb_a sampleb ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpsampleb_b sampleb delay3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnsampleb_a sampleb ck sampleb_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -131,12 +132,8 @@ xntransfer_b transfer delay5b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051
 xntransfer_c transfer sample vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xptransferb transferb transfer vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xntransferb transferb transfer vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpstartb_a startb ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpstartb_b startb delay5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnstartb_a startb ck startb_n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnstartb_b startb_n delay5 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpstart start startb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ launches the packet and empties the meter
-xnstart start startb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpstart start transferb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ launches the packet and empties the meter
+xnstart start transferb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * shared clock phases for the compensation
 * phi2 is a pulse from one to four long stages after the falling edge, in which the flying capacitor meets
@@ -224,7 +221,6 @@ xwire_clkb clkb vss cparasitic c=1f
 xwire_delay1 delay1 vss cparasitic c=1f
 xwire_delay2 delay2 vss cparasitic c=1f
 xwire_delay3 delay3 vss cparasitic c=1f
-xwire_startb startb vss cparasitic c=1f
 xwire_sampleb sampleb vss cparasitic c=1f
 xwire_sample sample vss cparasitic c=1f
 xwire_transferb transferb vss cparasitic c=1f
@@ -258,7 +254,6 @@ xwire_hold_hi hold_hi vss cparasitic c=2f
 xwire_hold_lo hold_lo vss cparasitic c=2f
 
 * stack nodes
-xwire_startb_n startb_n vss cparasitic c=2f
 xwire_sampleb_n sampleb_n vss cparasitic c=2f
 xwire_transfer_p1 transfer_p1 vss cparasitic c=2f
 xwire_transfer_p2 transfer_p2 vss cparasitic c=2f

@@ -42,19 +42,28 @@ The circuit and the benches avoid the excursions.
   alone (the meter holds its charge and the comparator stays biased until the next period), so a packet end
   decided in a rejected step is undone by the retry.
 * Slow analog decisions reach no logic node between clock edges. The input stage's outputs are sampled by
-  latches that are transparent only during the start pulse, a few tens of nanoseconds after the rising edge.
-* The logic makes the compensation's two phases from the start pulse's delay line. The flying capacitor
-  meets the supply while the clock is high and the rails only in a pulse of about 40 ns that starts one long
-  delay stage after the falling edge, where the hold steps are also taken. The rails therefore stay still
-  from the start pulse to the falling edge and settle for half a period before the next sample. No block has
-  a clock buffer or delay line of its own.
+  latches that are transparent only for three long delay stages after the rising edge, and once those hold,
+  a transfer pulse copies them into the code latches until the fifth stage. The output stage's start pulse
+  is the transfer pulse, so its meter is emptied and a packet launched only on the new code. The codes therefore change once
+  a period, from latches that have already regenerated, even when an input sits between its levels at the
+  edge. A sampler that a failed Newton iteration elsewhere sets to its input's new value in the middle of a
+  period changes no code, since the code latches are closed and their inputs agree with them. No latch takes
+  its enable from a net that leaves the logic.
+* The logic makes the compensation's two phases from the same delay line. The flying capacitor meets the
+  rails only in a pulse from the first to the fourth long stage after the falling edge, where the hold steps
+  are also taken, and the supply at all other times. The rails therefore stay still from the rising edge to
+  the falling edge and settle for half a period before the next sample, and nothing of the compensation
+  floats or switches at the rising edge. No block has a clock buffer or delay line of its own.
 * Internal stack nodes carry an estimated wire load of 2 fF, so a Newton step cannot move them far.
 * The bench clock rises and falls in 20 ns along a raised cosine of eight segments. Each segment ends at a
-  breakpoint, so the integrator crosses every clock edge in steps of a few nanoseconds. The clock's PWL
-  repeats from 35 us, in the flat low half: ngspice 45 places a repeated PWL in its cycle with floor(), and
-  where an accepted time point lands on a cycle start that rounds into the cycle before, it sets none of that
-  cycle's breakpoints. With the repeat at the rising edge, the stability bench at fast_hot took one 20 ns step
-  across the edge at 540 us and stopped.
+  breakpoint, so the integrator crosses every clock edge in steps of a few nanoseconds. The clock is the sum
+  of eight pulse sources in series, one for each segment, and not a repeated PWL. ngspice 45 places a
+  repeated PWL in its cycle with floor(). With the repeat at the rising edge, a cycle whose start rounded into
+  the cycle before lost its breakpoints, and the stability bench at fast_hot took one 20 ns step across the
+  edge at 540 us and stopped. With the repeat in the flat low half, the reg bench at both corners showed the
+  clock at the supply for one time point at the repeat's start, 15 us after a rising edge, in 4 to 8 of 250
+  periods. The steps that reached it set samplers to their inputs' new values in the middle of the period,
+  and one run at typical stopped there.
 * The largest time step is 200 ns. In the first 16 periods of the reg bench at typical, 100 ns and 200 ns
   moved V_RE by the same few microvolts from a reference at reltol 1e-4; 300 ns and 500 ns moved it by 3 to
   30 uV a packet and changed codes within 10 periods, and 1 us changed them within 6.
