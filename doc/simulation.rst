@@ -42,13 +42,13 @@ The circuit and the benches avoid the excursions.
   alone (the meter holds its charge and the comparator stays biased until the next period), so a packet end
   decided in a rejected step is undone by the retry.
 * Slow analog decisions reach no logic node between clock edges. The input stage's outputs are sampled by
-  latches that are transparent only for three long delay stages after the rising edge, and once those hold,
-  a transfer pulse copies them into the code latches until the fifth stage. The output stage's start pulse
-  is the transfer pulse, so its meter is emptied and a packet launched only on the new code. The codes therefore change once
-  a period, from latches that have already regenerated, even when an input sits between its levels at the
-  edge. A sampler that a failed Newton iteration elsewhere sets to its input's new value in the middle of a
-  period changes no code, since the code latches are closed and their inputs agree with them. No latch takes
-  its enable from a net that leaves the logic.
+  latches that are transparent only for three long delay stages after the rising edge, and once those hold, a
+  transfer pulse copies them into the code latches until the fifth stage. The codes therefore change once a
+  period, from latches that have already regenerated, even when an input sits between its levels at the edge.
+  The output stage's start pulse is the transfer pulse, so its meter is emptied and a packet launched only on
+  the new code. A sampler that a failed Newton iteration elsewhere sets to its input's new value in the
+  middle of a period changes no code, since the code latches are closed and their inputs agree with them. No
+  latch takes its enable from a net that leaves the logic.
 * The logic makes the compensation's two phases from the same delay line. The flying capacitor meets the
   rails only in a pulse from the first to the fourth long stage after the falling edge, where the hold steps
   are also taken, and the supply at all other times. The rails therefore stay still from the rising edge to
