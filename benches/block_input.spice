@@ -10,8 +10,13 @@ vphi1 phi1 0 pulse({vdd} 0 30005n 10n 10n 85n 20000n)
 vphi1b phi1b 0 pulse(0 {vdd} 30005n 10n 10n 85n 20000n)
 vphi2 phi2 0 pulse(0 {vdd} 30040n 5n 5n 40n 20000n)
 vphi2b phi2b 0 pulse({vdd} 0 30040n 5n 5n 40n 20000n)
-vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
-rpd pd_drive pd 1k
+* pd from a retention-domain inverter, and its route
+.include retention_driver.spice
+vcontrol vdd_control 0 {vdd}
+vpd pd_request 0 pwl(0 0 15u 0 15.02u {vdd})
+rpd pd_request pd_in 1k
+xpd_driver pd_in pd vdd_control 0 retention_driver
+cpd pd 0 10f
 
 vvref vref_drive 0 0.2
 rvref vref_drive vref 10k

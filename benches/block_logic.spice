@@ -5,8 +5,12 @@ vsupply vdd 0 {vdd}
 .include clock.spice
 
 * pd released at 15 us, asserted again from 785 to 815 us across the edge at 800 us
-vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0 785u 0 785.02u {vdd} 815u {vdd} 815.02u 0)
-rpd pd_drive pd 1k
+.include retention_driver.spice
+vcontrol vdd_control 0 {vdd}
+vpd pd_request 0 pwl(0 0 15u 0 15.02u {vdd} 785u {vdd} 785.02u 0 815u 0 815.02u {vdd})
+rpd pd_request pd_in 1k
+xpd_driver pd_in pd vdd_control 0 retention_driver
+cpd pd 0 10f
 
 * codes change mid-period, and period n is sampled at n times 20 us
 * down, hold_hi, hold_lo, then up from period 4 to 20, passed from period 17

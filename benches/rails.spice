@@ -5,8 +5,13 @@ HYDEP floating-rail separation and its swing within a period over 100 periods of
 
 vsupply vdd 0 {vdd}
 .include clock.spice
-vpd pd_drive 0 pwl(0 {vdd} 15u {vdd} 15.02u 0)
-rpd pd_drive pd 1k
+* pd from a retention-domain inverter, and its route
+.include retention_driver.spice
+vcontrol vdd_control 0 {vdd}
+vpd pd_request 0 pwl(0 0 15u 0 15.02u {vdd})
+rpd pd_request pd_in 1k
+xpd_driver pd_in pd vdd_control 0 retention_driver
+cpd pd 0 10f
 
 * re 40 mV above vref, as from rest at start-up, so every code is down
 vvref vref_drive 0 0.2

@@ -9,12 +9,15 @@ xcbot rbot vss cap_cmim w=44.7u l=44.7u
 xcacross rtop rbot cap_cmim w=44.7u l=44.7u
 
 * power-down reset
+* the pin drives one inverter only, so no switching drain couples into its long route
 xppdb pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnpdb pdb pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xppdi pdi pdb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnpdi pdi pdb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * short nmos stacks leak least out of rbot, and the pmos widths match that leakage into rtop at fast_hot
 xpreset rtop pdb vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnreset2 rbot pd reset vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnreset1 reset pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnreset2 rbot pdi reset vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnreset1 reset pdi vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * flying capacitor, across the rails in the pulse after the falling edge and across the supply at all other
 * times, so the rails move half a period away from the next sample
@@ -45,9 +48,9 @@ xnenloc enlos2 pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p 
 
 * step refill, phi1 or power-down
 xprefilla refilla phi1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xprefillb refill pd refilla vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xprefillb refill pdi refilla vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnrefilla refill phi1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnrefillb refill pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnrefillb refill pdi vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xprefillb2 refillb refill vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnrefillb2 refillb refill vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -63,6 +66,8 @@ xpsteplo1 steplo enlob steplomid vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p 
 xpsteplo2 steplomid enlob rtop vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire loads
+xwire_pdb pdb vss cparasitic c=1f
+xwire_pdi pdi vss cparasitic c=1f
 xwire_hold_hi hold_hi vss cparasitic c=2f
 xwire_hold_lo hold_lo vss cparasitic c=2f
 xwire_phi1 phi1 vss cparasitic c=2f

@@ -9,8 +9,8 @@ import numpy as np
 
 from . import loop, report, signals, waves
 
-NAMES = ["v(phi2b)", "v(pd)", "v(re)", "v(vref)", "v(xr)", "v(xv)"]
-CLOCK = "v(phi2b)"
+NAMES = ["v(clk)", "v(pd)", "v(re)", "v(vref)", "v(xr)", "v(xv)"]
+CLOCK = "v(clk)"
 PHASE = 0.98
 STILL = 3
 

@@ -347,7 +347,7 @@ def offset_table(folder, offset_mv, drift_mv=0.0, lag_mv=0.0, binary=False, swap
     if chatter:
         xr[STILL + 2] = 0.6
     columns = {
-        "time": time, "v(phi2b)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0),
+        "time": time, "v(clk)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0),
         "v(re)": CENTRE + per_period(time, re, delay=0), "v(vref)": CENTRE + per_period(time, vref, delay=0),
         "v(xr)": per_period(time, xr, delay=0.1e-6), "v(xv)": per_period(time, xv, delay=0.1e-6),
     }
@@ -403,7 +403,7 @@ def test_offset_without_its_inputs_fails(tmp_path):
     with pytest.raises(waves.MeasureError, match="no waveform table"):
         offset.measure(tmp_path)
     time, clock = clock_grid(4)
-    write_table(tmp_path, {"time": time, "v(phi2b)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0)})
+    write_table(tmp_path, {"time": time, "v(clk)": clock, "v(pd)": np.where(time < RELEASE, 0.6, 0.0)})
     with pytest.raises(waves.MeasureError, match="no vector"):
         offset.measure(tmp_path)
     (tmp_path / "wave.txt").write_text((CASES / "garbled_wave.txt").read_text())
