@@ -21,7 +21,7 @@ CASES = [(3, 0, 0), (-3, 0, 0), (0, 0.2, 0), (0, -0.2, 0), (0, 0, 2), (0, 0, -3)
 
 VREF = re.compile(r"^(\.param\s+vref_target\s*=\s*)(\S+)", re.IGNORECASE | re.MULTILINE)
 FARADAIC = re.compile(r"^(xcell\b.*\bifar1\s*=\s*)(\S+)", re.IGNORECASE | re.MULTILINE)
-CLOCK = re.compile(r"^(vclk\s.*?pwl\s*\()([^)]*)(\).*)$", re.IGNORECASE | re.MULTILINE)
+CLOCK = re.compile(r"^(vclk\w*\s+\S+\s+\S+\s+pulse\s*\(\s*\S+\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 COUNTS = {"iterations": "Transient iterations", "accepted": "Accepted timepoints", "rejected": "Rejected timepoints"}
 STOP = re.compile(r"Timestep too small; time = (\S+?),")
 
@@ -35,33 +35,17 @@ def replace_one(pattern, deck, change, what):
     return pattern.sub(change, deck)
 
 
-def shift_clock(points, shift):
-    """A PWL's points with every time but zero moved by shift seconds, its repeat start too."""
-    words = points.split()
-    repeat = [word for word in words if "=" in word]
-    pairs = [word for word in words if "=" not in word]
-    if len(pairs) % 2 or len(pairs) < 4:
-        raise MeasureError("the clock's PWL has no whole pairs of time and value")
-    moved = []
-    for index, word in enumerate(pairs):
-        if index % 2 == 0:
-            at = convergence.spice_number(word)
-            word = f"{at + shift:.12g}" if at > 0 else word
-        moved.append(word)
-    for word in repeat:
-        name, value = word.split("=", 1)
-        moved.append(f"{name}={convergence.spice_number(value) + shift:.12g}" if name.lower() in ("r", "td") else word)
-    return " ".join(moved)
-
-
 def perturb(deck, vref_uv, faradaic_na, shift_ns):
     deck = replace_one(VREF, deck, lambda match: f"{match[1]}{convergence.spice_number(match[2]) + vref_uv * 1e-6:.12g}",
                        "vref_target parameters")
     deck = replace_one(FARADAIC, deck,
                        lambda match: f"{match[1]}{convergence.spice_number(match[2]) + faradaic_na * 1e-9:.12g}",
                        "faradaic currents of the cell")
-    return replace_one(CLOCK, deck, lambda match: f"{match[1]}{shift_clock(match[2], shift_ns * 1e-9)}{match[3]}",
-                       "clock sources")
+    steps = CLOCK.findall(deck)
+    if not steps:
+        raise MeasureError("the deck has no clock pulse source, not one or more")
+    return CLOCK.sub(lambda match: f"{match[1]}{convergence.spice_number(match[2]) + shift_ns * 1e-9:.12g}{match[3]}",
+                     deck)
 
 
 # log

@@ -109,7 +109,8 @@ DECK = "\n".join([
     "title",
     ".subckt randles we re ce ifar1=0 ton1=0",
     ".ends randles",
-    "vclk clk_drive 0 pwl(0n 0 20000n 0 20010n {0.5*vdd} 20020n {vdd} 30000n {vdd} 30020n 0 35000n 0 r=35000n)",
+    "vclk1 clk_drive clk_step1 pulse(0 {0.5*vdd} 20000.0n 10n 10n 9990n 20000n)",
+    "vclk2 clk_step1 0 pulse(0 {0.5*vdd} 20010.0n 10n 10n 9990n 20000n)",
     "vvref vref_drive 0 {vref_target}",
     ".param vref_target=0.2",
     "xcell we re cell_ce randles ifar1=50n ton1=15u",
@@ -118,20 +119,21 @@ DECK = "\n".join([
 
 def test_perturbation_known_answer():
     lines = robustness.perturb(DECK, 3, -0.2, 2).splitlines()
-    assert lines[5] == ".param vref_target=0.200003"
-    assert lines[6] == "xcell we re cell_ce randles ifar1=4.98e-08 ton1=15u"
-    assert lines[3] == ("vclk clk_drive 0 pwl(0n 0 2.0002e-05 0 2.0012e-05 {0.5*vdd} 2.0022e-05 {vdd} 3.0002e-05 {vdd} "
-                        "3.0022e-05 0 3.5002e-05 0 r=3.5002e-05)")
+    assert lines[6] == ".param vref_target=0.200003"
+    assert lines[7] == "xcell we re cell_ce randles ifar1=4.98e-08 ton1=15u"
+    assert lines[3] == "vclk1 clk_drive clk_step1 pulse(0 {0.5*vdd} 2.0002e-05 10n 10n 9990n 20000n)"
+    assert lines[4] == "vclk2 clk_step1 0 pulse(0 {0.5*vdd} 2.0012e-05 10n 10n 9990n 20000n)"
     assert lines[1] == ".subckt randles we re ce ifar1=0 ton1=0"
 
 
-def test_a_negative_clock_shift_keeps_the_start():
-    line = robustness.perturb(DECK, 0, 0, -3).splitlines()[3]
-    assert line.startswith("vclk clk_drive 0 pwl(0n 0 1.9997e-05 0 ")
+def test_a_negative_clock_shift_moves_every_step_earlier():
+    lines = robustness.perturb(DECK, 0, 0, -3).splitlines()
+    assert lines[3].startswith("vclk1 clk_drive clk_step1 pulse(0 {0.5*vdd} 1.9997e-05 ")
+    assert lines[4].startswith("vclk2 clk_step1 0 pulse(0 {0.5*vdd} 2.0007e-05 ")
 
 
 @pytest.mark.parametrize("missing", [".param vref_target=0.2", "xcell we re cell_ce randles ifar1=50n ton1=15u",
-                                     "vclk clk_drive"])
+                                     "vclk"])
 def test_a_deck_without_a_perturbed_line_fails(missing):
     deck = "\n".join(line for line in DECK.splitlines() if not line.startswith(missing))
     with pytest.raises(MeasureError, match="not one"):
