@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work began, and a second review added cases C1 and C2 on the compensation.
 The first landing was then reviewed as a design (L1 to L7), and the plan to repair it once more (P1 to P5).
-Runs of the repaired loop found S1 to S4.
+Runs of the repaired loop found S1 to S4, and a review of the second landing V1 to V10.
 Each row is a fault that a review showed with a failing case, the fix taken into the design, and the bench or
 run that covers it. A row whose bench does not yet meet its limit stands in signoff/pending with its reason.
 
@@ -190,3 +190,79 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
      - None yet: switches of 0.3 um by 0.5 um drifted 9 uV in the same run but stopped the reg bench at
        fast_hot; minimum length leaked at fast_hot and brought the rails together. Open with convergence_reg.
      - rails bench at three corners; make convergence (reg part)
+   * - V1
+     - A code-by-code comparison of the closed loop against a tight reference cannot pass: the two runs drift
+       1 to 15 uV apart in V_RE within 16 periods, and a decision within that drift of the trip goes either
+       way, after which the code sequences differ.
+     - blocking for the convergence run
+     - The full-scale bench keeps the code-by-code comparison. For the loop, the whole reg bench at typical is
+       compared by its figures (vre_error within 0.2 mV, vre_ripple within 0.5 mV, duty within 0.01, the mean
+       down packet within 0.5%) and by the codes of its first 10 periods.
+     - make convergence (doc/simulation.rst)
+   * - V2
+     - Simulator stops were judged by single runs, while a change that only renumbered the matrix moved them.
+     - blocking once the loop rows are met
+     - Every loop bench logs ngspice's accepted and rejected time points and iterations, and changes to circuits
+       and options are judged by a sweep of 24 perturbed runs of 100 periods, 8 a corner.
+     - make robustness; the rejected time points a period of every loop bench in doc/simulation.rst
+   * - V3
+     - The offset row's 30 samples took 3202 s of CPU, over a quarter of the sign-off.
+     - blocking for the CPU budget
+     - The offset bench holds the input stage and the compensation only (49 devices) and ramps 0.5 mV a period
+       over +-8 mV about the centre, solving offset, drift and lag from four crossings; 30 samples take about
+       345 s.
+     - the CPU ledger of doc/simulation.rst
+   * - V4
+     - At fast_hot the flying capacitor joined the rails just after the sample, xv swung full scale and the
+       closed v sampler followed it in 17 of 90 periods, which cut packets, put glitches on dn_c and held the
+       loop about 10 mV high for 140 periods.
+     - blocking
+     - The flying capacitor meets the rails only in a pulse one to four long stages after the falling edge and
+       sits on the supply otherwise, so nothing moves at the rising edge. The samplers are transparent for three
+       long stages after the rising edge, and a transfer pulse then copies them into the code latches, so a
+       code changes once a period from a held value.
+     - reg bench figures code_glitches (row, 0 at every corner) and worst_window_mv (row, 2 mV); 20 periods of
+       the reg bench at fast_hot with a 10 ns largest step gave the same codes in every period as the 200 ns
+       step (run of 2026-12-23, before the bench clock's driver)
+   * - V5
+     - The floating rails sagged at fast_hot, and the rails bench read them only at the clock edges.
+     - risk
+     - A capacitor across the rails (44.7 um square) holds the separation between the flying capacitor's
+       visits. The rails bench prints the least separation against vdd and its swing within a period, read at
+       every time point. Twice the flying capacitor was tried and not kept (doc/failures.rst).
+     - rails bench figures separation_least_v, separation_least_pct and separation_swing_mv at every corner
+   * - V6
+     - The power-down trip still follows the supply, and the input stage's block bench takes the first crossing
+       of xr anywhere in the run.
+     - risk
+     - Open: the designed power-down trip (P3) and its measurement as the samplers take it belong to the
+       corners work, with every corner and crossing.
+     - signoff/pending (the corners work); input stage block bench
+   * - V7
+     - The sink packet follows CE by 5.9% from 0.12 to 0.40 V at tt, against 5%, because the meter's unit does
+       not copy the units' drain dependence.
+     - risk
+     - Open: the packet reference (L4) and a meter drain biased at a replica of mid-span CE belong to the
+       corners work.
+     - fullscale bench at every corner; the model's tables
+   * - V8
+     - The source head leaked 60 to 78 fC a period into CE after every packet at fast_hot.
+     - risk
+     - Each gate line has its own diode, fed by a copy of the reference only during its packet and held at its
+       rail otherwise; the active line is released after the packet, and the head and the foot take act.
+     - ce_leak bench at every corner (after_dn_pc, after_up_pc, leak_pc)
+   * - V9
+     - The foot switch turned on at the start pulse while vgn was being discharged, about +800 nA for 1 ns at
+       fast_hot.
+     - risk
+     - The foot and head enables take act, so the foot turns on only with the packet, and the foot's gate
+       moves slowly through long devices.
+     - reg bench figure ce_reverse_na (row, 100 nA) at every corner
+   * - V10
+     - Both loop stops named the pd pin, driven through 1 kohm with gate loads only.
+     - blocking once the loop rows are met
+     - pd comes from an inverter of the retention domain with 10 fF of wire load, and the compensation buffers
+       it internally. The bench clock, also fed through 1 kohm, comes from a two-inverter driver of the
+       retention domain. The stops still occur, always in the logic's transfer sequence after a rising edge;
+       the robustness sweep counts them (doc/simulation.rst).
+     - make robustness; no stop in the sign-off

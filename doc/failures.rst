@@ -201,3 +201,160 @@ out. It cuts the offset bench's 30 samples from 3202 s to 1354 s of CPU and the 
 at fast_hot (3.16 ms) and in one of the 30 offset samples (0.38 ms). The new hierarchy only renumbers the
 matrix, so the stops show how close these runs still are to a step collapse. The logic keeps its single
 subcircuit until the stops are understood.
+
+Pass switches on the gate lines
+-------------------------------
+
+A first version of the output stage's enables connected the reference to the sink and source gate lines
+through pass switches. At slow_cold the switches' drop left the units below their threshold and no packet came
+out. Each gate line now has its own diode, fed by a copy of the reference only during its packet and held at
+its rail otherwise.
+
+Comparator output held high
+---------------------------
+
+Holding the comparator's output high after the packet end, with a device driven from its own inverter, delayed
+the next packet by about 2 us at slow_cold, because the hold had to be overcome at the start pulse. The
+comparator now stays biased for the whole run of codes and its output is held low only during the start pulse
+and at hold, so nothing in the stop path is bistable.
+
+Long devices in the foot driver
+-------------------------------
+
+A foot driver of long devices coupled the gate swing into the sink node, which reached 1.27 V and -0.21 V at
+the packet edges. The driver now uses minimum-length stacks with the slow release in a separate 4 um pull-up and
+a 16 um pull-down, and the foot node carries about 40 fF.
+
+Fast release of the sink gate line
+----------------------------------
+
+Discharging vgn quickly at the packet end pulled the units' channel charge out of CE: a spike of -691 nA at tt
+and -2.75 uA at fast_hot. vgn is now released through a 0.15 um by 10 um device over a few hundred
+nanoseconds, after the foot has ended the packet.
+
+Foot switch of 1 um
+-------------------
+
+A foot switch of 1 um width dropped enough at slow_cold to cut the sink packet by 10%. The foot is 4 um wide in
+two fingers.
+
+References reset at every start
+-------------------------------
+
+Resetting refn and refp at every start pulse delayed the packet by about 2 us while they resettled. The
+reference is switched off only at hold, so a run of codes keeps it settled across the start pulses.
+
+Meter clear of 0.5 um
+---------------------
+
+A 0.5 um clear device did not empty the meter within the start pulse at slow_cold. It is 1 um wide.
+
+Shorter reference chain
+-----------------------
+
+A shorter resistor in the reference chain moved the packet current by -7 to +12% at slow_cold from its value at
+typical. The resistor keeps its 2925 um length; the spread of the packet reference over the corners stays open
+with the corner rows.
+
+Pull-up on refp
+---------------
+
+A pull-up that held refp at the supply at hold stopped the reg bench at fast_hot at 626.8 us with "Timestep too
+small". It was removed.
+
+Bench clock from a repeated PWL
+-------------------------------
+
+A repeated PWL source for the bench clock gave the supply's value for an instant at the start of each repeat
+(35 us plus a whole number of periods), a clock pulse in the middle of the low half. It explained pulses on
+dn_c and one stop of the reg bench at typical. The bench clock is made of eight pulse sources in series, one
+step of the raised-cosine edge each.
+
+Bench clock through a resistor
+------------------------------
+
+With the bench clock fed to the clk pin through 1 kohm, a pin loaded only by gates and 5 fF of wire, the
+stability bench at fast_hot stopped at 426.954 us with "Timestep too small ... trouble with node clk", at the
+end of a down packet, while the meter's comparator output rose. Copies of the same deck ran through with the
+clock from a two-inverter driver, with a largest step of 100 ns, or with trtol=3 (one run each). The clock now
+comes from a driver of the retention domain, as pd does. This did not end the stops: with the driver, the
+robustness sweep at trtol=3 still stopped in 4 of 24 runs, each in the logic's transfer sequence 40 to 70 ns
+after a rising edge (doc/simulation.rst).
+
+Twice the flying capacitor
+--------------------------
+
+Doubling the flying capacitor lifted the least rail separation at fast_hot only from 0.392 V to 0.407 V,
+because the floating inverters' crossbar current grows exponentially with the separation. It was not kept.
+
+Offset bench phases with 20 ns edges
+------------------------------------
+
+Giving the offset bench's phase sources 20 ns edges in place of the logic's own timing moved the trip by
+about 4 mV. The bench now takes its phases from pulse sources through 1 kohm timed from the bench clock, as
+the logic makes them.
+
+Offset from two averaged sweeps
+-------------------------------
+
+Averaging the trip of a rising and a falling sweep left a bias of -0.5 mV from the comparator's lag. The bench
+solves the offset, the drift and the lag together from four crossings.
+
+Slower offset ramp
+------------------
+
+A ramp four times slower drifted out of its window before it crossed the trip in some samples. The ramp is
+0.5 mV a period over +-8 mV about the centre.
+
+Offset samples just after release
+---------------------------------
+
+Crossings taken in the first periods after power-down release were not settled; the ramp starts after them.
+
+Offset grid of 2 mV
+-------------------
+
+The earlier offset bench stepped 2 mV a period, so its figure had a resolution of 2 mV; the nominal trip read
+-3.0 mV there against -0.08 mV with the 0.5 mV ramp.
+
+trtol of 7
+----------
+
+With trtol=7 a 20-period run of the reg bench at typical needed 36% fewer Newton iterations, but its first code
+differed from the tight reference at period 4, it gave two down packets in a row where the reference gave one,
+and a packet differed by 0.53%. It was not used.
+
+Largest step of 500 ns
+----------------------
+
+A largest step of 500 ns saved only 5% of the iterations of a 20-period reg run at typical and drifted away from
+the tight reference. The benches keep 200 ns.
+
+trtol of 3
+----------
+
+trtol=3 cut the Newton iterations of the reg bench by about a fifth and kept a 20-period run at typical on the
+codes of the tight reference. In the robustness sweep (8 runs of 100 periods a corner) it stopped in 1 run at
+typical and 3 at fast_hot, and the 250-period reg run of the convergence run at typical stopped at 1.700 ms,
+each time 40 to 70 ns after a rising edge, while the delay line closed the samplers and opened the transfer
+pulse. The same 8 runs at fast_hot at trtol=1 ran through 70 periods each. The benches keep trtol=1.
+
+Ideal level shifters
+--------------------
+
+To test whether the level shifters started the stops, the 8 fast_hot runs of the robustness sweep at trtol=3
+were repeated with each level shifter replaced by a smooth behavioural source (a diagnostic copy only). 4 of the
+8 still stopped within 70 periods, at the same point of the period, so a stop does not need the level shifters.
+
+Output reference from VREF across rppd
+--------------------------------------
+
+A reference that holds VREF across an rppd resistor (0.5 um by 5000 um, 81 nA at tt) through an NMOS-input servo
+with a 50 fF Miller capacitor was tried on the output stage's own benches. rppd spreads 1.21 times over the
+corners where rhigh spreads 1.96 times. The full scale was met at every corner (sink 243, 220 and 203 nA, source
+232, 222 and 217 nA at slow_cold, tt and fast_hot), but the packets spread 1.34 times (sink) and 1.52 times
+(source), because the copies lose about 14% at slow_cold and the source units gain at fast_hot. At slow_cold the
+sink packets still ran to about 19 us and some were cut, and at fast_hot the source plateau reached 400 nA. The
+reference branches drew about 274 nA during a packet at tt against 164 nA, mostly in the servo's tail. It was
+not taken into the loop; a PMOS-input servo (out of swing at fast_hot), a second stage into a PMOS diode (rang)
+and a self-biased servo (its resistor 34 to 61 mV above VREF) were tried before it.
