@@ -64,11 +64,17 @@ The circuit and the benches avoid the excursions.
   clock at the supply for one time point at the repeat's start, 15 us after a rising edge, in 4 to 8 of 250
   periods. The steps that reached it set samplers to their inputs' new values in the middle of the period,
   and one run at typical stopped there.
+* The pins driven from the bench, pd and clk, come from inverters of the retention domain on their own supply
+  (vdd_control, left out of the power figure), and pd carries 10 fF of wire across the core. Fed through
+  1 kohm with only gate loads, pd was named in both stops of the second landing and clk in a stop of the
+  stability bench at fast_hot (doc/failures.rst).
 * The largest time step is 200 ns. In the first 16 periods of the reg bench at typical, 100 ns and 200 ns
   moved V_RE by the same few microvolts from a reference at reltol 1e-4; 300 ns and 500 ns moved it by 3 to
   30 uV a packet and changed codes within 10 periods, and 1 us changed them within 6.
 
-Rare stops remain in the closed loop at the corners; signoff/pending lists them with the time of each stop.
+Stops remain. Every stop seen since the pins got their drivers fell 40 to 70 ns after a rising edge, while
+the delay line closed the samplers and opened the transfer pulse, and they come far more often at trtol=3 than
+at trtol=1 (Robustness, below).
 
 Option set
 ----------
