@@ -61,12 +61,12 @@ the first code in the first period and V_RE at release within 1 mV of 400 mV at 
 | Block | MOS devices | Figure at typical, block bench or sign-off bench |
 |---|---|---|
 | hydep_input | 12 | trip offset -6.4 mV (worst of mean and 3 sigma of 30 samples, offset bench) |
-| hydep_comp | 37 | rail separation at least 0.49 V (82% of the supply), 12 mV of swing within a period, over 100 periods of down codes (rails bench) |
-| hydep_output | 79 | sink and source packets 4.42 and 4.44 pC at CE 0.2 V in the tight block run |
-| hydep_logic | 244 | clock to code 68 ns (161 ns at slow_cold), start pulse 35 ns, 4.7 nW (block bench) |
+| hydep_comp | 39 | rail separation at least 0.49 V (82% of the supply), 12 mV of swing within a period, over 100 periods of down codes (rails bench) |
+| hydep_output | 93 | sink and source full scale 216.6 and 221.6 nA, net CE charge after a down packet -0.004 pC (fullscale and ce_leak benches) |
+| hydep_logic | 244 | samplers transparent for three long delay stages after the rising edge, then a transfer pulse into the code latches (block bench) |
 | hydep_ls | 10, three copies | |
 
-The whole loop has 402 MOS devices, against about 600 in the first release. The output stage ends each packet
+The whole loop has 418 MOS devices, against about 600 in the first release. The output stage ends each packet
 at its meter's comparator, trims by static switches in the units' sources and pulses one gate line a polarity.
 The logic samples the input stage during a short pulse after each rising edge and copies the samples into code
 latches once they hold, launches the packet from that copy, counts the up inhibit with a four-stage ripple
