@@ -106,8 +106,8 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
      - No slow internal edge reaches a latch, and nothing in the output stage is bistable. The packet starts
        at the end of the logic's start pulse from the registered code and ends at the comparator alone. The
        option set is the one that the convergence run accepts (doc/simulation.rst).
-     - make convergence: the full-scale bench passes (120 periods, worst packet 0.16%); the first 30 periods
-       of the reg bench differ from period 21 and stand in signoff/pending (convergence_reg)
+     - make convergence: the full-scale bench passes (120 periods, worst packet 0.29%), and the reg bench at
+       typical agrees with the tight reference by its figures (V1)
    * - L2
      - The step collapsed while the meter's comparator worked inside the output stage, under 18 option sets.
        The cause is a Newton excursion that the compiled PSP model does not limit, which ngspice then carries
@@ -180,15 +180,18 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
      - A closed sampler flipped in a step that ngspice retried from a failed Newton iterate, about 250 ns
        after a rising edge, while the input stage's output moved after the kick.
      - risk
-     - None yet: a transmission-gate sampler with no stack node stopped the reg bench at typical within 30
-       periods, so the clocked-inverter sampler stays. Open with convergence_reg.
+     - The samplers hold once the input stage has settled, and a transfer pulse copies them into the code
+       latches (V4), so a sampler set in the middle of a period changes no code. A transmission-gate sampler
+       with no stack node stopped the reg bench at typical within 30 periods and was not kept.
      - make convergence (reg part)
    * - S4
      - The flying capacitor's 0.8 um by 1 um PMOS switches inject enough charge on opening that the rails'
        common mode drifts 28 uV from the tight reference in 10 periods of the reg bench at typical.
      - risk
-     - None yet: switches of 0.3 um by 0.5 um drifted 9 uV in the same run but stopped the reg bench at
-       fast_hot; minimum length leaked at fast_hot and brought the rails together. Open with convergence_reg.
+     - The switches keep their sizes (smaller ones stopped the reg bench at fast_hot or leaked there), and the
+       loop is judged against the tight reference by its figures, which the drift does not move beyond their
+       limits (V1). Switches of 0.3 um by 0.5 um drifted 9 uV; minimum length brought the rails together at
+       fast_hot.
      - rails bench at three corners; make convergence (reg part)
    * - V1
      - A code-by-code comparison of the closed loop against a tight reference cannot pass: the two runs drift
@@ -223,7 +226,7 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
        code changes once a period from a held value.
      - reg bench figures code_glitches (row, 0 at every corner) and worst_window_mv (row, 2 mV); 20 periods of
        the reg bench at fast_hot with a 10 ns largest step gave the same codes in every period as the 200 ns
-       step (run of 2026-12-23, before the bench clock's driver)
+       step, each packet within 0.09% and V_RE within 17 uV at the edges (runs of 2026-12-24)
    * - V5
      - The floating rails sagged at fast_hot, and the rails bench read them only at the clock edges.
      - risk

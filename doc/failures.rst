@@ -113,7 +113,8 @@ found in runs of 16 to 30 periods at typical.
   30 periods, with Newton excursions through the code gates during the start pulse, so the clocked-inverter
   sampler stays.
 
-The item stays open in signoff/pending (convergence_reg).
+The closed loop is now compared with the tight reference by its figures over the whole reg bench, which it
+meets (doc/simulation.rst).
 
 Bench clock that lost its breakpoints
 -------------------------------------

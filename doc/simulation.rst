@@ -72,9 +72,11 @@ The circuit and the benches avoid the excursions.
   moved V_RE by the same few microvolts from a reference at reltol 1e-4; 300 ns and 500 ns moved it by 3 to
   30 uV a packet and changed codes within 10 periods, and 1 us changed them within 6.
 
-Stops remain. Every stop seen since the pins got their drivers fell 40 to 70 ns after a rising edge, while
-the delay line closed the samplers and opened the transfer pulse, and they come far more often at trtol=3 than
-at trtol=1 (Robustness, below).
+Stops remain. Every stop seen since the pins got their drivers fell on a step into a burst of switching: 30 to
+70 ns after a rising edge while the delay line closes the samplers and opens the transfer pulse (the loop
+benches, nearly all at trtol=3), 30 ns after a falling edge while phi2 joins the flying capacitor to the rails
+(the rails bench at fast_hot, 1.210 ms), and about 7 us after a rising edge at fast_hot as a packet ends
+(Robustness, below).
 
 Option set
 ----------
@@ -110,23 +112,70 @@ on 2026-12-23 gave:
 Gear damps the stiff modes that the trapezoidal rule leaves ringing; whether that is why it stops less often
 has not been shown. A stop is rare and chaotic, so three runs a rule only rank the rules. Both rules pass the full-scale convergence run at typical (below).
 
+The truncation tolerance stays at trtol=1. trtol=3 needed about a fifth fewer Newton iterations a loop period
+and kept the first 20 periods of the reg bench at typical on the tight reference's codes, but it stopped in 4 of
+the 24 runs of the robustness sweep and in the 250-period reg run of the convergence run (Robustness, below).
+
 Convergence run
 ---------------
 
-``make convergence`` runs the full-scale bench and the first 30 periods of the reg bench twice, at the option
-set above and with ``.option reltol=1e-4 chgtol=1e-17 trtol=1`` added, and compares them period by period
-(measure/convergence.py). It fails on any difference of code and on any packet more than 0.5% away from the
-reference.
+``make convergence`` runs two benches twice, at the option set above and with ``.option reltol=1e-4
+chgtol=1e-17 trtol=1`` added (measure/convergence.py).
 
-On 2026-12-23, with the circuits and the Gear option set above:
+* The full-scale bench, open loop, is compared period by period: the same code in every period and each packet
+  within 0.5% of the reference.
+* The reg bench at typical runs whole (250 periods), and the loop is compared by its own figures over the
+  measured window: vre_error within 0.2 mV, vre_ripple within 0.5 mV, duty within 0.01, the mean down packet
+  within 0.5%, and the same codes in the first 10 periods. A period-by-period comparison cannot pass for the
+  closed loop, for the reasons below.
 
-* The full-scale bench at typical passed: the same code in all 120 periods and the worst of the 120 packets
-  0.16% from the reference (period 60), with 38 s of CPU at the bench's option set against 175 s for the
-  reference. At the trapezoidal rule it passed as well (worst packet 0.36%, period 33).
-* The first 30 periods of the reg bench at typical failed. The codes agree up to period 20; then the bench's
-  run sends one down packet a period early (period 21) and the next a period late (period 25), and the codes
-  agree again from period 26 to 30. It took 116 s of CPU at the bench's option set and 599 s for the
-  reference. It is open in signoff/pending (convergence_reg).
+On 2026-12-24, with the present circuits and the option set above, both passed.
+
+* The full-scale bench at typical: the same code in all 120 periods, the worst packet 0.29% from the
+  reference (period 60), 53 s of CPU at the benches' option set against 228 s for the reference.
+* The reg bench at typical, 250 periods:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - Benches' option set
+       - Reference
+       - Difference
+       - Limit
+     * - vre_error (signed)
+       - 0.090 mV
+       - 0.221 mV
+       - -0.131 mV
+       - 0.2 mV
+     * - vre_ripple
+       - 11.01 mV
+       - 11.00 mV
+       - 0.011 mV
+       - 0.5 mV
+     * - duty
+       - 0.31
+       - 0.31
+       - 0
+       - 0.01
+     * - mean down packet
+       - 4.455 pC
+       - 4.457 pC
+       - -0.06%
+       - 0.5%
+     * - codes of periods 1 to 10
+       - 
+       - 
+       - none differ
+       - none
+
+  It took 1459 s of CPU at the benches' option set and 8334 s for the reference, on a machine running eight
+  other simulations. The reference comes from a run of ``python3 -m measure.convergence reg`` whose own
+  benches'-set half ran at trtol=3 and stopped at 1.700 ms; the benches'-set half at trtol=1 was then run from
+  the same deck and compared with that reference by the same code (``compare_loop``).
+
+Why the loop is compared by its figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Shorter runs of the reg bench at typical, with V_RE, the compensation's rails and the input stage's outputs
 written out, found the following.
@@ -153,6 +202,85 @@ written out, found the following.
   ending about 8 ns earlier, and V_RE drifted 1 to 4.5 uV over three packets, since the double layer holds
   each packet's error. reltol 1e-4 alone kept the rails within 1 uV and each packet within 0.2 fC, at 1.9
   times the Newton iterations; chgtol 1e-17 alone kept them within 7 uV and 0.35 fC at 3.2 times.
+
+Robustness
+----------
+
+``make robustness`` runs 8 copies of the reg bench a corner for 100 periods, each from the bench's precharged
+state with its own small fixed change: VREF moved by 3 to 5 uV, the faradaic current by 0.2 to 0.4 nA, or
+the clock by -3 to +4 ns (measure/robustness.py). It prints each run's stop, if any, and its rejected time
+points, Newton iterations and CPU a period. A stop is a listed miss here, with its case.
+
+The sweep of 2026-12-24 on the present circuits, at the option set above (trtol=1), with other simulations
+sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stopped
+     - Rejected time points a period
+     - Iterations a period
+     - CPU a period
+   * - tt
+     - 0 of 8
+     - 116.6 (at most 116.9)
+     - 2066
+     - 6.1 s
+   * - slow_cold
+     - 0 of 8
+     - 98.7 (at most 99.0)
+     - 1856
+     - 5.4 s
+   * - fast_hot
+     - 1 of 8
+     - 117.7 (at most 117.9)
+     - 2190 in the runs that ran through
+     - 5.9 s
+
+The miss: fast_hot case 6 (clock moved by -3 ns) stopped at 1.96696 ms, about 7 us after a rising edge, at
+the end of a down packet (the last time point still carries -660 nA). The stability bench at fast_hot had
+stopped at the same point of a period (426.954 us) before the clock pin got its driver, and there the saved
+nodes showed the meter's comparator output rising through the next inverter's threshold. At fast_hot that
+output reaches only about 0.35 V, so it crosses the threshold slowly.
+
+The same 24 cases at trtol=3, on the same circuits, stopped 4 times: tt case 4 (faradaic current -0.2 nA) at
+0.46006 ms, and fast_hot cases 3, 5 and 8 at 1.24004, 0.58005 and 0.92004 ms, each 40 to 65 ns after a
+rising edge. They needed 60 rejected time points and about 1600 to 1730 iterations a period, and 3.3 to 4.0 s
+of CPU, against 99 to 118 and 1856 to 2190 at trtol=1; the stops decided against trtol=3.
+
+Time points a period
+--------------------
+
+Every loop bench writes ngspice's counts (``rusage``) to its log, and its post script prints the rejected
+time points and the transient iterations a period. From the sign-off run of the Ledger below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt, rejected a period (share), iterations
+     - slow_cold
+     - fast_hot
+   * - reg
+     - 117.7 (21.7%), 2082
+     - 99.6 (20.3%), 1872
+     - 119.0 (21.5%), 2216
+   * - startup
+     - 119.4 (21.8%), 2096
+     - 97.7 (20.1%), 1837
+     - 122.2 (21.7%), 2239
+   * - stability
+     - 109.0 (21.0%), 1969
+     - 96.9 (20.1%), 1837
+     - 113.0 (21.1%), 2116
+   * - trip_low
+     - 110.5 (21.1%), 1996
+     -
+     -
+
+About a fifth of the time points are rejected. Each rejection costs a new Newton solve, and a rejection for
+non-convergence can leave an iterate from which every retry fails.
 
 CPU ledger
 ----------

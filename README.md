@@ -25,44 +25,48 @@ level-shifted to the 1.2 V core, are the measurement of the cell current.
 ## Status
 
 Every block is in transistors at the schematic level, and every transistor row of the specification has its
-bench. At the typical corner every one of them is met: the loop regulates, starts from rest and follows the
-faradaic steps with the kit's models as they are. At slow_cold and fast_hot the packet reference spreads too
-far (an open item of the second release), and at fast_hot the start-up transient still stops once in its
-run. signoff/pending lists every open row with its reason and best figure.
+bench. At the typical corner every one of them is met, and at all three corners the loop regulates, starts
+from rest, follows the faradaic steps and makes its decisions once a period with no glitch on the streams.
+The packet reference still spreads too far over the corners, so the full scale, the ripple and the slow_cold
+figures of the reg bench are open, and the rails bench at fast_hot stops once in its run. signoff/pending lists
+every open row with its reason and best figure.
 
-The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45), run on
-2026-12-23 on 8 cores in 30 minutes, with 188 minutes of CPU, while the convergence run shared the machine.
-The clean-clone run of .ci/run that followed gave the same figures in 27 minutes on 8 cores, with 187 minutes
-of CPU.
+The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45), run by
+.ci/run in a clean clone on 2026-12-24, with the sign-off's runs on 6 cores of an 8-core machine
+(RUN_A_NOTE).
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| vre_error | 4 mV | 0.23 mV | 1.24 mV | 3.46 mV |
-| vre_ripple | 12 mV | 10.06 mV | 11.52 mV | 25.49 mV |
-| power | 100 nW (stretch 40) | 36.2 nW | | |
-| trip_offset (30 samples, worst of mean and 3 sigma) | 15 mV | -6.4 mV | | |
-| startup | 4 mV | 0.23 mV | 0.78 mV | stops at 5.41 ms |
-| startup_oscillation | 1 cycle | 35 | 16 | stops at 5.41 ms |
-| function_tt, function | 0 | 0 | 0 | stops at 5.41 ms |
-| stability | 4 mV | 2.20 mV | 4.78 mV | 1.18 mV |
-| full_scale_sink | at least 200 nA | 213.1 nA | 154.9 nA | 187.7 nA |
-| full_scale_source | at least 200 nA | 217.2 nA | 125.0 nA | 205.5 nA |
-| trip_low_settle (project row) | 4 mV | 0.21 mV | | |
-| rail_codes (project row) | 0 | 0 | 0 | 0 |
-| rail_droop (project row) | 50 mV | 0.17 mV | 0.28 mV | 0.83 mV |
+| vre_error | 4 mV | 0.10 mV | 1.77 mV | 0.60 mV |
+| vre_ripple | 12 mV (stretch 4) | 11.02 mV | 12.60 mV | 13.97 mV |
+| power | 100 nW (stretch 40) | 42.7 nW | | |
+| trip_offset (30 samples, mean less and plus 3 sigma) | 15 mV | -7.19 and +5.89 mV | | |
+| startup | 4 mV | 0.39 mV | 1.47 mV | 1.10 mV |
+| startup_oscillation | at least 1 cycle | 51 | 16 | 38 |
+| function_tt, function | 0 | 0 | 0 | 0 |
+| stability | 4 mV | 1.74 mV | 3.55 mV | 1.33 mV |
+| full_scale_sink | at least 200 nA | 216.6 nA | 158.1 nA | 199.2 nA |
+| full_scale_source | at least 200 nA | 221.6 nA | 172.0 nA | 211.0 nA |
+| code_glitches (project row) | 0 | 0 | 0 | 0 |
+| ce_reverse (project row) | 100 nA | 1.32 nA | 213.3 nA | 7.25 nA |
+| worst_window (project row) | 2 mV | 0.95 mV | 2.71 mV | 1.22 mV |
+| trip_low_settle (project row) | 4 mV | 0.15 mV | | |
+| rail_codes (project row) | 0 | 0 | 0 | stops at 1.210 ms |
+| rail_droop (project row) | 50 mV | 10.0 mV | 9.8 mV | stops at 1.210 ms |
 | gain_error, inl, model_agreement | 3%, 1%, 5% | not built (model) | | |
 
 In the reg bench the loop shows no up code in the measured window at any corner, the streams agree with the
 packets in every period, and the WE bias sags 0.07 mV during a packet at typical. The start-up bench gives
-the first code in the first period and V_RE at release within 1 mV of 400 mV at typical and slow_cold.
+the first code in the first period at every corner. The rails bench holds the floating rails at least 0.49 V
+apart at typical (82% of the supply) and 0.54 V at slow_cold, and they swing 12.2 and 2.2 mV within a period.
 
 ## Blocks
 
 | Block | MOS devices | Figure at typical, block bench or sign-off bench |
 |---|---|---|
-| hydep_input | 12 | trip offset -6.4 mV (worst of mean and 3 sigma of 30 samples, offset bench) |
+| hydep_input | 12 | trip offset -7.19 mV (worst of mean and 3 sigma of 30 samples, offset bench) |
 | hydep_comp | 39 | rail separation at least 0.49 V (82% of the supply), 12 mV of swing within a period, over 100 periods of down codes (rails bench) |
-| hydep_output | 93 | sink and source full scale 216.6 and 221.6 nA, net CE charge after a down packet -0.004 pC (fullscale and ce_leak benches) |
+| hydep_output | 93 | sink and source full scale 216.6 and 221.6 nA (fullscale bench), net CE charge in the period after a down packet -0.004 pC (ce_leak bench) |
 | hydep_logic | 244 | samplers transparent for three long delay stages after the rising edge, then a transfer pulse into the code latches (block bench) |
 | hydep_ls | 10, three copies | |
 
@@ -90,8 +94,9 @@ On a fresh machine with the tools below, from the repository's root:
     .ci/run          # installs what is used, runs the tests and the sign-off, prints the open items
 
 `make test` runs the measurement tests alone, `make bench BENCH=reg CORNER=tt` one bench at one corner,
-`make convergence` compares the full-scale bench and 30 periods of the reg bench with a tight reference, and
-`make tables` sweeps the sizing tables again.
+`make convergence` compares the full-scale bench period by period and the whole reg bench by its figures with a
+tight reference, `make robustness` runs 24 perturbed 100-period copies of the reg bench and counts their stops,
+and `make tables` sweeps the sizing tables again.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. A verdict of `SIGNOFF OPEN` means that all
 that failed is listed in signoff/pending, with its best figure and reason.
