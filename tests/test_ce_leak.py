@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure import ce_leak, waves
+from tables import write_table
 
 CASES = Path(__file__).parent / "cases"
 PERIOD, STEP, PEAK = 20e-6, 0.05e-6, 300e-9
@@ -42,12 +43,7 @@ def stage_table(folder, codes=CODES, after=None, hold=(-0.5e-9, -0.5e-9), spike=
         columns[name][np.argmin(np.abs(time - when))] = value
     if drop:
         columns.pop(drop)
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "wave.txt", "w") as table:
-        table.write(" ".join(columns) + "\n")
-        np.savetxt(table, np.column_stack(list(columns.values())), fmt="%.9e")
-    (folder / "run.log").write_text((CASES / log).read_text())
-    return folder
+    return write_table(folder, columns, log)
 
 
 def test_known_answers(tmp_path):

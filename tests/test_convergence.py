@@ -7,6 +7,7 @@ import pytest
 
 from measure import convergence
 from measure.waves import MeasureError
+from tables import write_table as write_run
 
 CASES = Path(__file__).parent / "cases"
 PERIOD, FIRST_EDGE = 20e-6, 20e-6
@@ -15,13 +16,6 @@ CODES = ["down", "none", "up", "down", "down", "none", "up", "none", "down", "up
 HELD = ["down"] * 6 + ["up"] * 6
 
 
-def write_run(folder, columns, log="clean.log"):
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "wave.txt", "w") as table:
-        table.write(" ".join(columns) + "\n")
-        np.savetxt(table, np.column_stack(list(columns.values())), fmt="%.9e")
-    (folder / "run.log").write_text((CASES / log).read_text())
-    return folder
 
 
 def bench_run(folder, bench, codes, scales=None, log="clean.log", vre=None, step=0.1e-6):

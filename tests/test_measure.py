@@ -7,19 +7,10 @@ import pytest
 
 from measure import fullscale, loop, offset, rails, reg, report, signals, stability, startup, trip_low, waves
 from measure.loopbench import NAMES as LOOP_NAMES
+from tables import write_table
 
 CASES = Path(__file__).parent / "cases"
 PERIOD, RELEASE, FIRST_EDGE, STEP = 20e-6, 15e-6, 20e-6, 0.1e-6
-
-
-def write_table(folder, columns, log="clean.log"):
-    folder.mkdir(parents=True, exist_ok=True)
-    names = list(columns)
-    with open(folder / "wave.txt", "w") as table:
-        table.write(" ".join(names) + "\n")
-        np.savetxt(table, np.column_stack([columns[name] for name in names]), fmt="%.9e")
-    (folder / "run.log").write_text((CASES / log).read_text())
-    return folder
 
 
 def clock_grid(periods):
