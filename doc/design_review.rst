@@ -233,7 +233,8 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
      - A capacitor across the rails (44.7 um square) holds the separation between the flying capacitor's
        visits. The rails bench prints the least separation against vdd and its swing within a period, read at
        every time point. Twice the flying capacitor was tried and not kept (doc/failures.rst).
-     - rails bench figures separation_least_v, separation_least_pct and separation_swing_mv at every corner
+     - rails bench figures separation_least_v, separation_least_pct and separation_swing_mv at every corner;
+       the run at fast_hot stops and stands in signoff/pending (doc/failures.rst)
    * - V6
      - The power-down trip still follows the supply, and the input stage's block bench takes the first crossing
        of xr anywhere in the run.

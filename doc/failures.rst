@@ -359,3 +359,21 @@ sink packets still ran to about 19 us and some were cut, and at fast_hot the sou
 reference branches drew about 274 nA during a packet at tt against 164 nA, mostly in the servo's tail. It was
 not taken into the loop; a PMOS-input servo (out of swing at fast_hot), a second stage into a PMOS diode (rang)
 and a self-biased servo (its resistor 34 to 61 mV above VREF) were tried before it.
+
+Stops after the pins got their drivers
+--------------------------------------
+
+With pd and clk driven by inverters and trtol=1, the sign-off of 2026-12-24 ran every loop bench at every
+corner through, but the rails bench at fast_hot stopped at 1.210 ms, 30 ns after a falling edge, as phi2 began
+to join the flying capacitor to the rails; one of the 24 runs of the robustness sweep stopped at fast_hot at the
+end of a down packet. Both are steps into a burst of switching whose failed Newton iterate every retry starts
+from (doc/simulation.rst).
+
+The rails bench's stop is not chaotic: with the clock moved by -3 to +5 ns, all 8 runs stopped at 1.210 or
+1.250 ms. At the stop, phi2b had fallen and turned on the flying capacitor's top-plate switch, while phi2, one
+inverter later, had not yet turned on the bottom-plate switch, so the floating bottom plate followed the top one
+down and went below ground (-45 mV and falling at the last accepted point). In a copy in which the top-plate
+switch takes its gate from a local inverter of phi2, so that it turns on after the bottom-plate switch, all 8
+runs ran through their 100 periods, with a least separation of 0.396 V (60%), a droop of 16.3 mV and no missed
+code at fast_hot. That change waits for the next sign-off run; until then the rails rows at fast_hot stay open
+in signoff/pending.
