@@ -212,8 +212,8 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
      - The offset row's 30 samples took 3202 s of CPU, over a quarter of the sign-off.
      - blocking for the CPU budget
      - The offset bench holds the input stage and the compensation only (49 devices) and ramps 0.5 mV a period
-       over +-8 mV about the centre, solving offset, drift and lag from four crossings; 30 samples take about
-       345 s.
+       over +-8 mV about the centre, solving offset, drift and lag from four crossings; 30 samples of 68 periods
+       took 549 s in the sign-off of 2026-12-24.
      - the CPU ledger of doc/simulation.rst
    * - V4
      - At fast_hot the flying capacitor joined the rails just after the sample, xv swung full scale and the

@@ -285,10 +285,10 @@ non-convergence can leave an iterate from which every retry fails.
 CPU ledger
 ----------
 
-The sign-off of 2026-12-23 (signoff 1.6c, 8 cores, 30 minutes) took 188 minutes of CPU in all, by the
-shell's own count of its children, while the convergence run (30 minutes of CPU) shared the machine. The table
-gives each run's time from its deck to its log, which on that loaded machine is close to its CPU time. Runs
-that stopped count to the stop.
+The clean-clone sign-off of 2026-12-24 (signoff 1.6c, ngspice 45, trtol=1) ran on 6 cores of an 8-core machine
+whose other 2 cores carried the convergence runs, and took 250 minutes of CPU by the shell's own
+count of its children. The table gives each run's time from its deck to its log; with one run a core this is
+close to its CPU time. Runs that stopped count to the stop.
 
 .. list-table::
    :header-rows: 1
@@ -300,49 +300,52 @@ that stopped count to the stop.
      - fast_hot (s)
    * - reg
      - 250
-     - 957
-     - 858
-     - 988
+     - 1381
+     - 1216
+     - 1448
    * - startup
      - 300
-     - 1076
-     - 921
-     - 1026 (stopped at period 270)
+     - 1594
+     - 1437
+     - 1733
    * - stability
      - 250
-     - 890
-     - 815
-     - 866
+     - 1338
+     - 1211
+     - 1370
    * - trip_low
      - 150
-     - 568
-     -
-     -
+     - 833
+     - 
+     - 
    * - rails
      - 100
-     - 191
-     - 169
-     - 155
+     - 211
+     - 212
+     - 172 (stopped)
    * - fullscale
      - 120
-     - 41
-     - 25
-     - 49
+     - 47
+     - 27
+     - 52
    * - offset, 30 samples
-     - 56 each
-     - 3202 in all
+     - 68 each
+     - 549 in all
      -
      -
-   * - planted fault (fullscale at three corners)
+   * - planted fault (3 runs)
      - 120
-     - 99 in all
+     - 184 in all
      -
      -
 
-A loop period costs 3.4 to 3.8 s on that machine, more than twice the 1.5 s that the budget allows, and the
-sign-off is 38 minutes of CPU over its 150 before the drawn core's and the model's runs are added. The cost is
-Newton iterations: about 1500 a loop period at the 200 ns largest step, about 1000 of them within 150 ns of
-the clock edges, where the logic, the compensation's phases and the level shifters switch, and 3 on each
-quiet step, since the compiled model starts each step from the last solution rather than a predicted one. An
-iteration of the loop's 364 devices took 1.75 ms with three runs on the machine and 2.6 ms with eight. This is open in signoff/pending
-(simulation_cost).
+A loop period costs 4.8 to 5.8 s on that machine (reg at typical: 1381 s for 250 periods), about 2000 Newton
+iterations at roughly 2.5 ms each with eight simulations sharing the memory; the 24 runs of the robustness sweep
+took 5.1 to 6.4 s a period on a similarly loaded machine. The loop benches alone (2550 periods over the three
+corners) take 226 of the 250 minutes, so the sign-off is 100 minutes of CPU over its 150, and the longest run
+(start-up at fast_hot, 300 periods, 29 minutes) is over the 13 minutes that a run may take. trtol=3 would
+save about a fifth of the iterations but stops more often (Robustness, above). This is open in signoff/pending
+(simulation_cost). The offset row's 30 samples of 68 periods at 0.5 mV a period take 549 s in all.
+
+The same sign-off on 2 cores (.ci/run under ``taskset -c 0,1`` in a clean clone, with other simulations on the
+remaining cores) is recorded in the README.

@@ -32,8 +32,7 @@ figures of the reg bench are open, and the rails bench at fast_hot stops once in
 every open row with its reason and best figure.
 
 The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45), run by
-.ci/run in a clean clone on 2026-12-24, with the sign-off's runs on 6 cores of an 8-core machine
-(RUN_A_NOTE).
+.ci/run in a clean clone on 2026-12-24 on 6 cores of an 8-core machine. RUN_B_NOTE
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -80,11 +79,12 @@ falling edge, half a period away from the next sample.
 
 ## Run time
 
-A loop period costs 3.4 to 3.8 s of CPU on a loaded 8-core machine (reg at typical, 250 periods in 16
-minutes). The longest single ngspice run is the start-up bench at typical, 300 periods in 18 minutes, and the
-whole of CI took 27 minutes on 8 cores. The whole sign-off took
-188 minutes of CPU, above the 150 that keep CI inside 120 minutes on a 2-core machine; this is open in
-signoff/pending (simulation_cost). doc/simulation.rst explains the option set and keeps the CPU ledger.
+The clean-clone sign-off of 2026-12-24 took 250 minutes of CPU and 49 minutes on 6 cores of a loaded 8-core
+machine. A loop period costs 4.8 to 5.8 s of CPU there, and the longest single ngspice run is the start-up
+bench at fast_hot, 300 periods in 29 minutes. On 2 cores (.ci/run under `taskset -c 0,1` in a clean clone,
+with other simulations on the remaining cores) the whole of CI took TWO_CORE_TIME. The sign-off is above
+its budget of 150 minutes of CPU; this is open in signoff/pending (simulation_cost). doc/simulation.rst
+explains the option set and keeps the CPU ledger.
 
 ## Set-up, run and test
 
