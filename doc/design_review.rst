@@ -254,7 +254,10 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
      - risk
      - Each gate line has its own diode, fed by a copy of the reference only during its packet and held at its
        rail otherwise; the active line is released after the packet, and the head and the foot take act.
-     - ce_leak bench at every corner (after_dn_pc, after_up_pc, leak_pc)
+     - ce_leak bench at every corner (signoff sim, 2026-12-24): after a down packet -0.0037 and -0.0147 pC,
+       after an up packet +0.0011 and -0.0078 pC, at hold -0.0019 and -0.0141 pC, at tt and fast_hot; at
+       slow_cold every packet runs into the next period (16 cut), so only the hold figure is read
+       (-0.0185 pC)
    * - V9
      - The foot switch turned on at the start pulse while vgn was being discharged, about +800 nA for 1 ns at
        fast_hot.

@@ -28,7 +28,8 @@ Every block is in transistors at the schematic level, and every transistor row o
 bench. At the typical corner every one of them is met, and at all three corners the loop regulates, starts
 from rest, follows the faradaic steps and makes its decisions once a period with no glitch on the streams.
 The packet reference still spreads too far over the corners, so the full scale, the ripple and the slow_cold
-figures of the reg bench are open, and the rails bench at fast_hot stops once in its run. signoff/pending lists
+figures of the reg bench are open, and the rails bench at fast_hot stops in its run (doc/failures.rst gives
+the cause and the change that removes it in a copy). signoff/pending lists
 every open row with its reason and best figure.
 
 The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45), run by
@@ -65,7 +66,7 @@ apart at typical (82% of the supply) and 0.54 V at slow_cold, and they swing 12.
 |---|---|---|
 | hydep_input | 12 | trip offset -7.19 mV (worst of mean and 3 sigma of 30 samples, offset bench) |
 | hydep_comp | 39 | rail separation at least 0.49 V (82% of the supply), 12 mV of swing within a period, over 100 periods of down codes (rails bench) |
-| hydep_output | 93 | sink and source full scale 216.6 and 221.6 nA (fullscale bench), net CE charge in the period after a down packet -0.004 pC (ce_leak bench) |
+| hydep_output | 93 | sink and source full scale 216.6 and 221.6 nA (fullscale bench), net CE charge in the period after a down packet -0.004 pC (ce_leak bench, `make bench BENCH=ce_leak`) |
 | hydep_logic | 244 | samplers transparent for three long delay stages after the rising edge, then a transfer pulse into the code latches (block bench) |
 | hydep_ls | 10, three copies | |
 
