@@ -2,8 +2,9 @@ Simulation
 ==========
 
 HYDEP is simulated in ngspice 45 with the IHP SG13G2 kit, whose MOS model (PSP 103.6) is compiled for ngspice
-through OSDI. This page explains why the loop benches of the first release stopped, the option set that the
-benches use, the convergence run that justifies it, and the CPU ledger of the sign-off.
+through OSDI. This page explains why the loop benches stopped, the option set that the benches use, the
+convergence run that justifies it, the robustness sweep, the time points a period and the CPU ledger of the
+sign-off.
 
 Why the transient stopped
 -------------------------
@@ -55,8 +56,9 @@ The circuit and the benches avoid the excursions.
   the falling edge and settle for half a period before the next sample, and nothing of the compensation
   floats or switches at the rising edge. No block has a clock buffer or delay line of its own.
 * Internal stack nodes carry an estimated wire load of 2 fF, so a Newton step cannot move them far.
-* The bench clock rises and falls in 20 ns along a raised cosine of eight segments. Each segment ends at a
-  breakpoint, so the integrator crosses every clock edge in steps of a few nanoseconds. The clock is the sum
+* The bench clock's source rises and falls in 20 ns along a raised cosine of eight segments, at the input of
+  the clock driver. Each segment ends at a breakpoint, so the integrator crosses every clock edge in steps of a
+  few nanoseconds. The clock is the sum
   of eight pulse sources in series, one for each segment, and not a repeated PWL. ngspice 45 places a
   repeated PWL in its cycle with floor(). With the repeat at the rising edge, a cycle whose start rounded into
   the cycle before lost its breakpoints, and the stability bench at fast_hot took one 20 ns step across the
