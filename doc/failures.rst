@@ -375,5 +375,7 @@ inverter later, had not yet turned on the bottom-plate switch, so the floating b
 down and went below ground (-45 mV and falling at the last accepted point). In a copy in which the top-plate
 switch takes its gate from a local inverter of phi2, so that it turns on after the bottom-plate switch, all 8
 runs ran through their 100 periods, with a least separation of 0.396 V (60%), a droop of 16.3 mV and no missed
-code at fast_hot. That change waits for the next sign-off run; until then the rails rows at fast_hot stay open
-in signoff/pending.
+code at fast_hot. In the loop it does not end the other kind of stop: of the first 4 runs of a robustness sweep
+of that copy at fast_hot (the sweep was cut short), 3 ran through and case 5 stopped at 0.340047 ms, 47 ns after
+a rising edge, in the transfer sequence. The change waits for the next sign-off run; until then the rails rows
+at fast_hot stay open in signoff/pending.
