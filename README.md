@@ -33,7 +33,8 @@ the cause and the change that removes it in a copy). signoff/pending lists
 every open row with its reason and best figure.
 
 The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45), run by
-.ci/run in a clean clone on 2026-12-24 on 6 cores of an 8-core machine. RUN_B_NOTE
+.ci/run in a clean clone on 2026-12-24 on 6 cores of an 8-core machine, with signoff/pending as it then
+stood; the rows that it showed met were then taken out of signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -83,8 +84,11 @@ falling edge, half a period away from the next sample.
 The clean-clone sign-off of 2026-12-24 took 250 minutes of CPU and 49 minutes on 6 cores of a loaded 8-core
 machine. A loop period costs 4.8 to 5.8 s of CPU there, and the longest single ngspice run is the start-up
 bench at fast_hot, 300 periods in 29 minutes. On 2 cores (.ci/run under `taskset -c 0,1` in a clean clone,
-with other simulations on the remaining cores) the whole of CI took TWO_CORE_TIME. The sign-off is above
-its budget of 150 minutes of CPU; this is open in signoff/pending (simulation_cost). doc/simulation.rst
+with other simulations on the remaining cores for its first hour) .ci/run does not pass: its loop runs took 21
+to 29 minutes each, the start-up bench at fast_hot ran past its 30-minute time-out, and the run had taken about 100
+minutes by the time it reached the stability bench at fast_hot, with the trip_low, rails and full-scale runs
+still to come. The sign-off is above its budget of 150 minutes of CPU; this is open in signoff/pending
+(simulation_cost). doc/simulation.rst
 explains the option set and keeps the CPU ledger.
 
 ## Set-up, run and test
