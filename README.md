@@ -84,11 +84,11 @@ falling edge, half a period away from the next sample.
 The clean-clone sign-off of 2026-12-24 took 250 minutes of CPU and 49 minutes on 6 cores of a loaded 8-core
 machine. A loop period costs 4.8 to 5.8 s of CPU there, and the longest single ngspice run is the start-up
 bench at fast_hot, 300 periods in 29 minutes. On 2 cores (.ci/run under `taskset -c 0,1` in a clean clone,
-with other simulations on the remaining cores for its first hour) .ci/run does not pass: its loop runs took 21
-to 29 minutes each, the start-up bench at fast_hot ran past its 30-minute time-out, and the run had taken
-about 100 minutes by the time it reached the stability bench at fast_hot, with the trip_low, rails and
-full-scale runs still to come. The sign-off is above its budget of 150 minutes of CPU; this is open in
-signoff/pending (simulation_cost). doc/simulation.rst explains the option set and keeps the CPU ledger.
+with other simulations on the remaining cores for its first hour) .ci/run took 131 minutes and 257 minutes of
+CPU and did not pass: the start-up bench at fast_hot ran past its 30-minute time-out, while every other run
+gave the same figures as on 6 cores and every other miss stood in signoff/pending. The sign-off is above its
+budget of 150 minutes of CPU; this is open in signoff/pending (simulation_cost). doc/simulation.rst explains
+the option set and keeps the CPU ledger.
 
 ## Set-up, run and test
 
