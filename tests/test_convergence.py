@@ -7,15 +7,13 @@ import pytest
 
 from measure import convergence
 from measure.waves import MeasureError
-from tables import write_table as write_run
+from tables import write_table
 
 CASES = Path(__file__).parent / "cases"
 PERIOD, FIRST_EDGE = 20e-6, 20e-6
 PEAK = 250e-9
 CODES = ["down", "none", "up", "down", "down", "none", "up", "none", "down", "up", "none", "down"]
 HELD = ["down"] * 6 + ["up"] * 6
-
-
 
 
 def bench_run(folder, bench, codes, scales=None, log="clean.log", vre=None, step=0.1e-6):
@@ -41,7 +39,7 @@ def bench_run(folder, bench, codes, scales=None, log="clean.log", vre=None, step
         columns = {"time": time, "v(clk)": 0.6 * ((time >= FIRST_EDGE) & (phase < PERIOD / 2)),
                    "v(pd)": 0.6 * (time < 15e-6), "v(re)": np.full(time.shape, 0.2) if vre is None else vre(time),
                    "v(dn_c)": 1.2 * downs, "v(up_c)": 1.2 * ups, "i(vce)": current}
-    return write_run(folder, columns, log)
+    return write_table(folder, columns, log)
 
 
 # full scale, code by code
