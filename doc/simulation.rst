@@ -171,7 +171,7 @@ On 2026-12-24, with the present circuits and the option set above, both passed.
        - none differ
        - none
 
-  It took 1459 s of CPU at the benches' option set and 8334 s for the reference, on a machine running eight
+  It took 1459 s of CPU at the benches' option set and 8334 s for the reference, on a machine loaded with
   other simulations. The reference comes from a run of ``python3 -m measure.convergence reg`` whose own
   benches'-set half ran at trtol=3 and stopped at 1.700 ms; the benches'-set half at trtol=1 was then run from
   the same deck and compared with that reference by the same code (``compare_loop``).
