@@ -329,7 +329,9 @@ Largest step of 500 ns
 ----------------------
 
 A largest step of 500 ns saved only 5% of the iterations of a 20-period reg run at typical and drifted away from
-the tight reference. The benches keep 200 ns.
+the tight reference. The benches keep 200 ns. A largest step of 1 us, tried again on the present circuits, saved
+3.5% of the iterations of the same run, and with the bench clock from one pulse source (below) the run stopped at
+395 us.
 
 trtol of 3
 ----------
@@ -339,6 +341,50 @@ codes of the tight reference. In the robustness sweep (8 runs of 100 periods a c
 typical and 3 at fast_hot, and the 250-period reg run of the convergence run at typical stopped at 1.700 ms,
 each time 40 to 70 ns after a rising edge, while the delay line closed the samplers and opened the transfer
 pulse. The same 8 runs at fast_hot at trtol=1 ran through 70 periods each. The benches keep trtol=1.
+
+trtol of 2
+----------
+
+With trtol=2 the runs of the robustness sweep at typical needed 1884 Newton iterations a period against about
+2080 at trtol=1, but 5 of the 8 runs at fast_hot stopped (cases 1, 2, 3, 4 and 6, at 0.52, 1.62, 0.64, 0.34 and
+0.28 ms), each 40 to 44 ns after a rising edge, while the delay line closed the samplers. The sweep was ended
+there. The benches keep trtol=1.
+
+chgtol of 1e-13
+---------------
+
+A charge tolerance of 1e-13 C cut the rejected time points of a 20-period reg run at typical to about a fifth,
+but the Newton iterations a time point doubled and the run stopped at 360 us.
+
+One pulse source for the bench clock
+------------------------------------
+
+The bench clock's eight segments set nine breakpoints an edge. A single pulse source with 20 ns linear edges
+into the same driver cut the accepted time points of a 20-period reg run at typical by 12%, but the rejected ones
+rose by 6% and the Newton iterations by 1.5%, so the breakpoints do not set the cost of an edge.
+
+Delay line loaded by capacitors
+-------------------------------
+
+The long stages of the logic's delay line (0.3 and 0.15 um by 4 um) take the clock buffer's fast edge through
+their own gate-drain capacitance, and at fast_hot the first stage's output overshoots the supply by 220 mV at
+the rising edge (146 mV at typical); the later stages over- and undershoot by 50 to 80 mV. Stages 1 um long,
+each loaded by a 6 um by 6 um MIM capacitor, kept every overshoot under 10 mV and the typical timing within a
+few nanoseconds (benches/block_logic.spice). They doubled the logic's power at typical (8.7 nW against 4.7 nW),
+took the delay from the clock to dn at slow_cold to 202 ns against the 200 ns budget, and let a code glitch
+through in periods 4 to 16 of the block bench at slow_cold. Of the first 7 robustness cases at fast_hot at
+trtol=2, each run for 50 periods, 3 still stopped (4 with the long stages), 30 to 38 ns after a rising edge,
+where the transfer pulse had moved with the faster line. The overshoot is therefore not what stops the loop,
+and the line keeps its long stages.
+
+Weak keepers in the up-inhibit count
+------------------------------------
+
+Each stage of the count's four flip-flops holds its state through a clocked inverter. With a weak inverter
+(0.15 um by 1 um) in place of each, the count lost 16 devices, and a 20-period reg run at typical took 2.7% fewer
+Newton iterations and 8% less CPU. But while the count is cleared, a transparent master writes its input's
+inverse against the keeper that follows its cleared output, so the block bench drew 0.36 uW at typical, and
+up no longer passed in period 17 or 38. The count keeps its clocked keepers.
 
 Ideal level shifters
 --------------------

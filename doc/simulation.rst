@@ -284,6 +284,57 @@ time points and the transient iterations a period. From the sign-off run of the 
 About a fifth of the time points are rejected. Each rejection costs a new Newton solve, and a rejection for
 non-convergence can leave an iterate from which every retry fails.
 
+Where a period's iterations go
+------------------------------
+
+A build of ngspice 45 from its public source, changed only to log every attempted time point with its Newton
+iterations and the outcome of the truncation-error check, ran the first 8 periods of the reg bench at typical
+on 2026-12-24 (a diagnosis, like the build above; it does not reproduce the installed build's stops, which
+depend on rounding). No time point was rejected for non-convergence: every rejection came from the
+truncation-error check, and a 20-period run of the installed build gave the same counts with itl4 at 5 and at
+20. Over periods 4 to 8 a period took 2175 iterations:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the clock edge
+     - Iterations
+     - Time points tried
+     - What switches
+   * - rising, 0 to 30 ns
+     - 349
+     - 94
+     - bench clock driver, clock buffers, clk level shifter, first stage of the up-inhibit count
+   * - rising, 30 to 150 ns
+     - 555
+     - 126
+     - delay line, samplers closing, transfer and start pulses, launch of the packet
+   * - rising, 150 ns to 10 us
+     - 186
+     - 62
+     - packet, at the 200 ns largest step
+   * - falling, 0 to 30 ns
+     - 406
+     - 106
+     - as at the rising edge, phi1 falling
+   * - falling, 30 to 150 ns
+     - 436
+     - 103
+     - phi2 pulse, flying capacitor and hold steps, phi1 rising
+   * - falling, 150 ns to 10 us
+     - 243
+     - 77
+     - end of the packet, about 15.5 us after the rising edge
+
+Nearly four fifths of the iterations fall in the 150 ns after the two edges, at 4 to 6 iterations a time point
+against about 3 elsewhere. Evaluating the devices takes 88% of the CPU (ngspice's load time), about 1.9 ms an
+iteration for the 432 PSP instances of the reg bench (420 in HYDEP and 12 in the bench's drivers and stream
+loads), so the cost of a period is the product of the devices and the iterations. Copies of the 20-period run
+with parts removed (diagnosis only) placed the largest shares: without the up-inhibit count (118 devices) the
+run took 6.5% fewer iterations and about a third less CPU, and without the clk level shifter and its load
+7.5% fewer iterations and about a tenth less CPU. The option changes tried against the cost are in
+doc/failures.rst (trtol 2 and 3, chgtol, largest step, one clock source); each either saved little or stopped.
+
 CPU ledger
 ----------
 
