@@ -22,11 +22,7 @@ xnreset1 reset pdi vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p
 * flying capacitor, across the rails in the pulse after the falling edge and across the supply at all other
 * times, so the rails move half a period away from the next sample
 xcfly flytop flybot cap_cmim w=25.8u l=25.8u
-* the top-plate switch turns on one inverter after the bottom-plate switch, so the bottom plate is never left
-* floating while the top plate moves (it went below ground at fast_hot)
-xpphi2l phi2l phi2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnphi2l phi2l phi2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpflyrail flytop phi2l rtop vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ settles within the pulse
+xpflyrail flytop phi2b rtop vdd sg13_lv_pmos w=1.6u l=1u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u  $ settles within the pulse
 xnflyrail1 flybot phi2 flyrail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnflyrail2 flyrail phi2 rbot vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xpflysupply flytop phi1b vdd vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -78,7 +74,6 @@ xwire_phi1 phi1 vss cparasitic c=2f
 xwire_phi2 phi2 vss cparasitic c=2f
 xwire_phi1b phi1b vss cparasitic c=2f
 xwire_phi2b phi2b vss cparasitic c=2f
-xwire_phi2l phi2l vss cparasitic c=1f
 xwire_flytop flytop vss cparasitic c=2f
 xwire_flybot flybot vss cparasitic c=2f
 xwire_rtop rtop vss cparasitic c=2f
