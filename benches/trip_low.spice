@@ -15,7 +15,7 @@ xcell we re cell_ce randles ifar1=50n ton1=15u
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(pd) v(re) v(vref) v(we) v(dn_c) v(up_c) i(vce) v(vdd) v(vcore) i(vsupply) i(vcoresupply) v(xdut.hold_hi) v(xdut.hold_lo)
-tran 20n 2.04m 0 200n
+tran 20n 3.04m 0 200n
 rusage all
 wrdata wave.txt v(clk) v(pd) v(re) v(vref) v(we) v(dn_c) v(up_c) i(vce) v(vdd) v(vcore) i(vsupply) i(vcoresupply) v(xdut.hold_hi) v(xdut.hold_lo)
 .endc

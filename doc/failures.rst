@@ -345,7 +345,8 @@ pulse. The same 8 runs at fast_hot at trtol=1 ran through 70 periods each. The b
 trtol of 2
 ----------
 
-With trtol=2 the runs of the robustness sweep at typical needed 1884 Newton iterations a period against about
+On the circuits with the reordered switches (below, Stops after the pins got their drivers), with trtol=2 the
+runs of the robustness sweep at typical needed 1884 Newton iterations a period against about
 2080 at trtol=1, but 5 of the 8 runs at fast_hot stopped (cases 1, 2, 3, 4 and 6, at 0.52, 1.62, 0.64, 0.34 and
 0.28 ms), each 40 to 44 ns after a rising edge, while the delay line closed the samplers. The sweep was ended
 there. The benches keep trtol=1.
@@ -423,5 +424,16 @@ switch takes its gate from a local inverter of phi2, so that it turns on after t
 runs ran through their 100 periods, with a least separation of 0.396 V (60%), a droop of 16.3 mV and no missed
 code at fast_hot. In the loop it does not end the other kind of stop: of the first 4 runs of a robustness sweep
 of that copy at fast_hot (the sweep was cut short), 3 ran through and case 5 stopped at 0.340047 ms, 47 ns after
-a rising edge, in the transfer sequence. The change waits for the next sign-off run; until then the rails rows
-at fast_hot stay open in signoff/pending.
+a rising edge, in the transfer sequence.
+
+The change was then taken into the circuits and signed off in a clean clone on 2 cores (.ci/run under
+``taskset -c 1,2``, 2026-12-24, 127 minutes and 252 minutes of CPU). The rails bench at fast_hot ran through
+(least separation 0.396 V, droop 16.3 mV, no missed code), and the full robustness sweep stopped 2 of 8 runs at
+fast_hot (cases 5 and 7, at 0.340047 and 1.42005 ms, each about 45 ns after a rising edge) and none at the other
+corners. But the rails bench missed 6 codes at typical and 4 at slow_cold, where it had missed none, the
+stability bench read 6.14 mV at slow_cold against 4 mV (3.55 mV before), the reg bench at slow_cold lost ground
+(ripple 13.54 mV, worst window 3.37 mV), and the offset bench's post found no switching of xv in any of its 30
+samples. The start-up bench at fast_hot passed its 30-minute time-out on 2 cores once more. The change was
+withdrawn, and the circuits are those of the sign-off in the README. The runs on those circuits (the
+convergence run of the reg bench passed, with vre_error 0.474 against 0.433 mV) are not figures of the
+project.

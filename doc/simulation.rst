@@ -289,8 +289,9 @@ Where a period's iterations go
 
 A build of ngspice 45 from its public source, changed only to log every attempted time point with its Newton
 iterations and the outcome of the truncation-error check, ran the first 8 periods of the reg bench at typical
-on 2026-12-24 (a diagnosis, like the build above; it does not reproduce the installed build's stops, which
-depend on rounding). No time point was rejected for non-convergence: every rejection came from the
+on 2026-12-24, with the flying capacitor's top-plate switch driven through one more inverter (doc/failures.rst).
+It is a diagnosis, like the build above, and it does not reproduce the installed build's stops, which depend on
+rounding. No time point was rejected for non-convergence: every rejection came from the
 truncation-error check, and a 20-period run of the installed build gave the same counts with itl4 at 5 and at
 20. Over periods 4 to 8 a period took 2175 iterations:
 
@@ -328,7 +329,7 @@ truncation-error check, and a 20-period run of the installed build gave the same
 
 Nearly four fifths of the iterations fall in the 150 ns after the two edges, at 4 to 6 iterations a time point
 against about 3 elsewhere. Evaluating the devices takes 88% of the CPU (ngspice's load time), about 1.9 ms an
-iteration for the 432 PSP instances of the reg bench (420 in HYDEP and 12 in the bench's drivers and stream
+iteration for the 432 PSP instances of that reg bench (420 in HYDEP and 12 in the bench's drivers and stream
 loads), so the cost of a period is the product of the devices and the iterations. Copies of the 20-period run
 with parts removed (diagnosis only) placed the largest shares: without the up-inhibit count (118 devices) the
 run took 6.5% fewer iterations and about a third less CPU, and without the clk level shifter and its load

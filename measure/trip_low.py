@@ -1,8 +1,8 @@
-"""Closed loop from a trip point well below VREF, cell precharged near its target: 100 periods."""
+"""Closed loop from a trip point well below VREF, cell precharged near its target: 150 periods."""
 
 from . import loop, loopbench, report, waves
 
-LENGTH, WINDOW = 100, 20
+LENGTH, WINDOW = 150, 20
 NAMES = loopbench.NAMES + ["v(vref)"]
 
 

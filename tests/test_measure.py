@@ -435,8 +435,8 @@ def test_fullscale_catches_a_swapped_ammeter(tmp_path):
 
 
 def test_trip_low_known_answers(tmp_path):
-    codes = ["none"] * 20 + regulation_codes(82)
-    holds = ["hi"] * 20 + ["none"] * 82
+    codes = ["none"] * 20 + regulation_codes(132)
+    holds = ["hi"] * 20 + ["none"] * 132
     figures = trip_low.measure(loop_table(tmp_path, codes, sine(0.2325, 0.002), holds, vref=0.23))
     assert figures["settle_error_mv"] == pytest.approx(2.5, abs=0.02)
     assert figures["first_code_cycle"] == 23
@@ -446,7 +446,7 @@ def test_trip_low_known_answers(tmp_path):
 
 def test_trip_low_needs_vref(tmp_path):
     with pytest.raises(waves.MeasureError, match="v\\(vref\\)"):
-        trip_low.measure(loop_table(tmp_path, regulation_codes(102), sine(0.23, 0.001)))
+        trip_low.measure(loop_table(tmp_path, regulation_codes(152), sine(0.23, 0.001)))
 
 
 def rails_table(folder, missed, drop=0.05, sag=None, supply=0.6, names=None):
