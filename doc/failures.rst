@@ -436,4 +436,6 @@ stability bench read 6.14 mV at slow_cold against 4 mV (3.55 mV before), the reg
 samples. The start-up bench at fast_hot passed its 30-minute time-out on 2 cores once more. The change was
 withdrawn, and the circuits are those of the sign-off in the README. The runs on those circuits (the
 convergence run of the reg bench passed, with vre_error 0.474 against 0.433 mV) are not figures of the
-project.
+project. The cost trials of the same date above (trtol of 2, chgtol of 1e-13, one pulse source for the bench
+clock, a largest step of 1 us, the delay line loaded by capacitors and the weak keepers in the count) also ran
+on those circuits.
