@@ -9,7 +9,6 @@ vsupply vdd 0 {vdd}
 vcontrol vdd_control 0 {vdd}
 vpd pd_request 0 pwl(0 0 15u 0 15.02u {vdd} 785u {vdd} 785.02u 0 815u 0 815.02u {vdd})
 rpd pd_request pd_in 1k
-cpd_in pd_in 0 2f  $ route into the driver
 xpd_driver pd_in pd vdd_control 0 retention_driver
 cpd pd 0 10f
 

@@ -14,7 +14,6 @@ vclk6 clk_step5 clk_step6 pulse(0 {0.1623*vdd} 20012.5n 2.5n 2.5n 9997.5n 20000n
 vclk7 clk_step6 clk_step7 pulse(0 {0.1083*vdd} 20015.0n 2.5n 2.5n 9997.5n 20000n)
 vclk8 clk_step7 0 pulse(0 {0.0381*vdd} 20017.5n 2.5n 2.5n 9997.5n 20000n)
 xclk_stage1 clk_drive clk_mid vdd_control 0 retention_driver
-cmid clk_mid 0 2f  $ route between the stages
 xclk_stage2 clk_mid clk vdd_control 0 clock_driver
 
 * second stage of the clock driver, a bench part

@@ -74,11 +74,6 @@ xwire_phi1 phi1 vss cparasitic c=2f
 xwire_phi2 phi2 vss cparasitic c=2f
 xwire_phi1b phi1b vss cparasitic c=2f
 xwire_phi2b phi2b vss cparasitic c=2f
-xwire_enhib enhib vss cparasitic c=1f
-xwire_enhi enhi vss cparasitic c=1f
-xwire_enlob enlob vss cparasitic c=1f
-xwire_refill refill vss cparasitic c=1f
-xwire_refillb refillb vss cparasitic c=1f
 xwire_flytop flytop vss cparasitic c=2f
 xwire_flybot flybot vss cparasitic c=2f
 xwire_rtop rtop vss cparasitic c=2f

@@ -234,7 +234,6 @@ xwire_rb rb vss cparasitic c=1f
 xwire_v v vss cparasitic c=1f
 xwire_vb vb vss cparasitic c=1f
 xwire_okb okb vss cparasitic c=1f
-xwire_countclearb countclearb vss cparasitic c=1f
 xwire_countclear countclear vss cparasitic c=1f
 xwire_count0clock count0clock vss cparasitic c=1f
 xwire_count0clockb count0clockb vss cparasitic c=1f

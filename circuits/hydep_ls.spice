@@ -13,7 +13,6 @@ xp_drive_b drive_b_top drive vcore vcore sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.0
 xp_drive_b_limit drive_b in drive_b_top vcore sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ weakened while its pull-down is on
 xp_drive drive_top drive_b vcore vcore sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xp_drive_limit drive in_b drive_top vcore sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xwire_in_b in_b vss cparasitic c=1f
 xwire_drive_b drive_b vss cparasitic c=1f
 xwire_drive drive vss cparasitic c=1f
 

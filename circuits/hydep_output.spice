@@ -154,12 +154,6 @@ xwiresourcesource2 sourcesource2 vss cparasitic c=1f
 xwiresourcesource3 sourcesource3 vss cparasitic c=1f
 xwiresourcesource4 sourcesource4 vss cparasitic c=1f
 xwiresourcesource5 sourcesource5 vss cparasitic c=1f
-xwiretrim_upb0 trim_upb0 vss cparasitic c=1f
-xwiretrim_upb1 trim_upb1 vss cparasitic c=1f
-xwiretrim_upb2 trim_upb2 vss cparasitic c=1f
-xwiretrim_upb3 trim_upb3 vss cparasitic c=1f
-xwiretrim_upb4 trim_upb4 vss cparasitic c=1f
-xwiretrim_upb5 trim_upb5 vss cparasitic c=1f
 xwirece ce vss cparasitic c=5f
 
 * stack nodes
