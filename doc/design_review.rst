@@ -270,6 +270,8 @@ run that covers it. A row whose bench does not yet meet its limit stands in sign
      - blocking once the loop rows are met
      - pd comes from an inverter of the retention domain with 10 fF of wire load, and the compensation buffers
        it internally. The bench clock, also fed through 1 kohm, comes from a two-inverter driver of the
-       retention domain. The stops still occur, always in the logic's transfer sequence after a rising edge;
-       the robustness sweep counts them (doc/simulation.rst).
+       retention domain. The stops still occur, in the logic's transfer sequence after a rising edge, as phi2
+       begins after a falling edge (rails bench at fast_hot) and as a down packet ends at fast_hot; the
+       robustness sweep counts them (doc/simulation.rst). A wire load on each of the 15 nodes that still had
+       none moved the stops and did not remove them, and was withdrawn (doc/failures.rst).
      - make robustness; no stop in the sign-off

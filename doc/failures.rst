@@ -385,7 +385,14 @@ Each stage of the count's four flip-flops holds its state through a clocked inve
 (0.15 um by 1 um) in place of each, the count lost 16 devices, and a 20-period reg run at typical took 2.7% fewer
 Newton iterations and 8% less CPU. But while the count is cleared, a transparent master writes its input's
 inverse against the keeper that follows its cleared output, so the block bench drew 0.36 uW at typical, and
-up no longer passed in period 17 or 38. The count keeps its clocked keepers.
+up no longer passed in period 17 or 38. A second form clocked each stage from the true output of the one
+before, so that the count ran down from 0000 to 0001 and every clock was low while cleared, and it kept the
+clear out of the master. That removed the contention while cleared, but its keepers (a 0.15 um by 1 um PMOS and
+a 0.15 um by 2 um NMOS) were not weak at 0.6 V: the NMOS carried about 1.3 uA against the stacked PMOS that
+writes the master, so the master stuck after the first count, the count stayed at 1111 and up never passed
+(block bench at typical). An NMOS of 0.15 um by 10 um still carries about 300 nA at typical, so a keeper weak
+enough would need a gate tens of micrometres long, whose load undoes the saving. The count keeps its clocked
+keepers.
 
 Ideal level shifters
 --------------------
@@ -439,3 +446,34 @@ convergence run of the reg bench passed, with vre_error 0.474 against 0.433 mV) 
 project. The cost trials of the same date above (trtol of 2, chgtol of 1e-13, one pulse source for the bench
 clock, a largest step of 1 us, the delay line loaded by capacitors and the weak keepers in the count) also ran
 on those circuits.
+
+The order of the flying capacitor's switches moves the rails' common mode, and with it the trip. With the
+top-plate switch made of two PMOS in series, one on phi2b and one on a local inverter of phi2, so that it
+turns on after the bottom-plate switch and still turns off before it, the rails bench at typical missed 3
+codes (all hold codes), and with the single switch on the local inverter 9 (6 at slow_cold). In both, rtop
+and rbot fell by 5 to 8 mV over the 100 periods, where they stay flat with the top plate switched first, and
+the trip, about 11 mV above VREF at typical with no hold code, came down to VREF. The turn-on order therefore
+stays as it is.
+
+Wire loads on the nodes that had none
+-------------------------------------
+
+A run of the rails bench at fast_hot that saved every node up to its stop at 1.210 ms showed the bottom plate
+at -45 mV, but ngspice named clk_mid as the node in trouble, the node between the two stages of the bench's
+clock driver, which had only the next stage's gates and its own drains on it. With 2 fF on clk_mid alone the
+bench ran past 1.25 ms. Fifteen nodes had no wire load: clk_mid and pd_in (the pd driver's input, fed through
+1 kohm) in the benches, and in the circuits the step enables and refill gates of the compensation (enhib, enhi,
+enlob, refill and refillb), countclearb in the logic, the inverted trim lines of the source units (trim_upb0 to
+trim_upb5) and the input inverter's output in the level shifter (in_b). With 1 fF on each in the circuits and
+2 fF on each in the benches, the rails bench at fast_hot ran its 100 periods through (least separation 0.392 V
+or 59%, droop 17.4 mV, no missed code), typical kept its figures (droop 9.99 mV, no missed code), and the
+full-scale convergence run passed (the same codes, the worst packet 0.300% from the reference).
+
+The clean-clone sign-off of that change (.ci/run on 6 cores, 2026-12-24) failed. The stability bench at
+fast_hot stopped at 2.62696 ms, 7 us after a rising edge as a down packet ended, naming pd_in. The meter's
+comparator output was rising through 0.16 V after steps of 200 ns, the same point of the period as the earlier
+stop of that bench (426.954 us) and the robustness miss of doc/simulation.rst. The start-up bench at fast_hot
+passed its 30-minute time-out, and at slow_cold the reg bench read 13.80 mV of ripple and a worst window of
+2.97 mV (12.60 and 2.71 mV before). The loads were withdrawn, so the circuits are again those of the sign-off
+in the README. A stop moves with any change to the netlist, and one set of decks says little about how often
+the loop stops.

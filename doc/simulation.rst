@@ -78,7 +78,10 @@ Stops remain. Every stop seen since the pins got their drivers fell on a step in
 70 ns after a rising edge while the delay line closes the samplers and opens the transfer pulse (the loop
 benches, nearly all at trtol=3), 30 ns after a falling edge while phi2 joins the flying capacitor to the rails
 (the rails bench at fast_hot, 1.210 ms), and about 7 us after a rising edge at fast_hot as a packet ends
-(Robustness, below).
+(Robustness, below). In the last class the meter's comparator output rises slowly through the next inverter's
+threshold after steps of 200 ns, and the packet's end follows within one step. A stop moves with any change to
+the netlist. Wire loads on the 15 nodes that had none let the rails bench at fast_hot run through, but the
+stability bench at fast_hot then stopped at a packet's end (doc/failures.rst).
 
 Option set
 ----------
