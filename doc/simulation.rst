@@ -342,10 +342,12 @@ doc/failures.rst (trtol 2 and 3, chgtol, largest step, one clock source); each e
 CPU ledger
 ----------
 
-The clean-clone sign-off of 2026-12-24 (signoff 1.6c, ngspice 45, trtol=1) ran on 6 cores of an 8-core machine
-whose other 2 cores carried the convergence runs, and took 250 minutes of CPU by the shell's own
-count of its children. The table gives each run's time from its deck to its log; with one run a core this is
-close to its CPU time. Runs that stopped count to the stop.
+The clean-clone sign-off of 2026-12-24 (signoff 1.6c, ngspice 45, trtol=1, .ci/run under ``taskset -c 2-7``)
+ran on 6 cores of an 8-core machine whose other 2 cores were idle, and took 244 minutes of CPU by the shell's
+own count of its children and 47 minutes in all. Its figures are those of the earlier sign-off of the same
+circuits, which ran with the convergence runs on the other 2 cores and took 250 minutes. The table gives each
+run's time from its deck to its log; with one run a core this is close to its CPU time. Runs that stopped count
+to the stop.
 
 .. list-table::
    :header-rows: 1
@@ -357,52 +359,54 @@ close to its CPU time. Runs that stopped count to the stop.
      - fast_hot (s)
    * - reg
      - 250
-     - 1381
-     - 1216
-     - 1448
+     - 1314
+     - 1166
+     - 1341
    * - startup
      - 300
-     - 1594
-     - 1437
-     - 1733
+     - 1590
+     - 1342
+     - 1681
    * - stability
      - 250
-     - 1338
-     - 1211
-     - 1370
+     - 1288
+     - 1209
+     - 1376
    * - trip_low
      - 150
-     - 833
+     - 792
      - 
      - 
    * - rails
      - 100
-     - 211
-     - 212
-     - 172 (stopped)
+     - 225
+     - 243
+     - 176 (stopped)
    * - fullscale
      - 120
-     - 47
-     - 27
-     - 52
+     - 67
+     - 37
+     - 61
    * - offset, 30 samples
      - 68 each
-     - 549 in all
+     - 542 in all
      -
      -
    * - planted fault (3 runs)
      - 120
-     - 184 in all
+     - 157 in all
      -
      -
 
-A loop period costs 4.8 to 5.8 s on that machine (reg at typical: 1381 s for 250 periods), about 2000 Newton
-iterations at roughly 2.5 ms each with eight simulations sharing the memory; the 24 runs of the robustness sweep
+A loop period costs 4.7 to 5.6 s on that machine (reg at typical: 1314 s for 250 periods), about 2000 Newton
+iterations at roughly 2.5 ms each with six simulations sharing the memory; the 24 runs of the robustness sweep
 took 5.1 to 6.4 s a period on a similarly loaded machine. The loop benches alone (2550 periods over the three
-corners) take 226 of the 250 minutes, so the sign-off is 100 minutes of CPU over its 150, and the longest run
-(start-up at fast_hot, 300 periods, 29 minutes) is over the 13 minutes that a run may take. trtol=3 would
-save about a fifth of the iterations but stops more often (Robustness, above). This is open in signoff/pending
-(simulation_cost). The offset row's 30 samples of 68 periods at 0.5 mV a period take 549 s in all.
+corners) take 218 of the 244 minutes, so the sign-off is 94 minutes of CPU over its 150, and the longest run
+(start-up at fast_hot, 300 periods, 28 minutes) is over the 13 minutes that a run may take and close to its
+bench's 30-minute time-out. trtol=3 would save about a fifth of the iterations but stops more often
+(Robustness, above). This is open in signoff/pending (simulation_cost). The offset row's 30 samples of 68
+periods at 0.5 mV a period take 542 s in all.
 
-The same sign-off on 2 cores (.ci/run under ``taskset -c 0,1`` in a clean clone, with other simulations on the
-remaining cores) is recorded in the README.
+The same sign-off on 2 cores (.ci/run under ``taskset -c 0,1`` in a clean clone, the other 6 cores idle) passed
+with SIGNOFF OPEN in 7194 s and 237 minutes of CPU (start-up at fast_hot 1649 s, reg at typical 1323 s), so a
+run costs nearly the same on an idle machine as on a loaded one; the README records it.

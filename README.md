@@ -34,7 +34,9 @@ every open row with its reason and best figure.
 
 The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45), run by
 .ci/run in a clean clone on 2026-12-24 on 6 cores of an 8-core machine, with signoff/pending as it then
-stood; the rows that it showed met were then taken out of signoff/pending.
+stood; the rows that it showed met were then taken out of signoff/pending. A later clean-clone run of the same
+circuits on the same date, with signoff/pending as it is now, gave every figure of the table again and ended
+SIGNOFF OPEN.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -81,14 +83,15 @@ falling edge, half a period away from the next sample.
 
 ## Run time
 
-The clean-clone sign-off of 2026-12-24 took 250 minutes of CPU and 49 minutes on 6 cores of a loaded 8-core
-machine. A loop period costs 4.8 to 5.8 s of CPU there, and the longest single ngspice run is the start-up
-bench at fast_hot, 300 periods in 29 minutes. On 2 cores (.ci/run under `taskset -c 0,1` in a clean clone,
-with other simulations on the remaining cores for its first hour) .ci/run took 131 minutes and 257 minutes of
-CPU and did not pass: the start-up bench at fast_hot ran past its 30-minute time-out, while every other run
-gave the same figures as on 6 cores and every other miss stood in signoff/pending. The sign-off is above its
-budget of 150 minutes of CPU; this is open in signoff/pending (simulation_cost). doc/simulation.rst explains
-the option set and keeps the CPU ledger.
+The clean-clone sign-off of 2026-12-24 on 6 cores of an 8-core machine (the other 2 idle) took 244 minutes of
+CPU and 47 minutes. A loop period costs 4.7 to 5.6 s of CPU there, and the longest single ngspice run is the
+start-up bench at fast_hot, 300 periods in 28 minutes, against its bench's 30-minute time-out. On 2 cores
+(.ci/run under `taskset -c 0,1` in a clean clone, the rest of the machine idle, 2026-12-24) .ci/run passed
+with SIGNOFF OPEN in 7194 s, just under 120 minutes and with no margin, and 237 minutes of CPU; the start-up
+bench at fast_hot took 27 minutes. An earlier 2-core run of the same circuits, with other simulations on the
+remaining cores, took 131 minutes and failed on that time-out. The sign-off is above its budget of 150 minutes
+of CPU; this is open in signoff/pending (simulation_cost). doc/simulation.rst explains the option set and keeps
+the CPU ledger.
 
 ## Set-up, run and test
 
