@@ -29,8 +29,10 @@ bench. At the typical corner every one of them is met, and at all three corners 
 from rest, follows the faradaic steps and makes its decisions once a period with no glitch on the streams.
 The packet reference still spreads too far over the corners, so the full scale, the ripple and the slow_cold
 figures of the reg bench are open, and the rails bench at fast_hot stops in its run (doc/failures.rst gives
-the cause and the change that removes it in a copy). signoff/pending lists
-every open row with its reason and best figure.
+the cause and the change that removes it in a copy). The ripple also fails in the reg bench at the crossing
+ss, 0 C, 0.66 V (vcore 1.32 V, passives wcs), where power-down leaves the input stage's trip above VREF, so
+the cell is still settling when the measured window opens. signoff/pending lists every open row with its
+reason and best figure.
 
 The table comes from `signoff run signoff/hydep.toml` on the schematic (signoff 1.6c, ngspice 45), run by
 .ci/run in a clean clone on 2026-12-24 on 6 cores of an 8-core machine, with signoff/pending as it then
@@ -58,6 +60,9 @@ SIGNOFF OPEN.
 | rail_droop (project row) | 50 mV | 10.0 mV | 9.8 mV | stops at 1.210 ms |
 | gain_error, inl, model_agreement | 3%, 1%, 5% | not built (model) | | |
 
+Start-up is measured from power-down release with both double layers uncharged and 50 nA of faradaic current
+from the release.
+
 In the reg bench the loop shows no up code in the measured window at any corner, the streams agree with the
 packets in every period, and the WE bias sags 0.07 mV during a packet at typical. The start-up bench gives
 the first code in the first period at every corner. The rails bench holds the floating rails at least 0.49 V
@@ -75,11 +80,12 @@ apart at typical (82% of the supply) and 0.54 V at slow_cold, and they swing 12.
 
 The whole loop has 418 MOS devices, against about 600 in the first release. The output stage ends each packet
 at its meter's comparator, trims by static switches in the units' sources and pulses one gate line a polarity.
-The logic samples the input stage during a short pulse after each rising edge and copies the samples into code
-latches once they hold, launches the packet from that copy, counts the up inhibit with a four-stage ripple
-count, and makes the compensation's two clock phases from the same delay line, so that no block has a clock
-buffer or delay line of its own. The flying capacitor meets the floating rails only in a pulse after the
-falling edge, half a period away from the next sample.
+The untrimmed state of trim_dn[5:0] and trim_up[5:0] is 100000 (32 of 63 units), and every untrimmed figure is
+taken there. The logic samples the input stage during a short pulse after each rising edge and copies the
+samples into code latches once they hold, launches the packet from that copy, counts the up inhibit with a
+four-stage ripple count, and makes the compensation's two clock phases from the same delay line, so that no
+block has a clock buffer or delay line of its own. The flying capacitor meets the floating rails only in a
+pulse after the falling edge, half a period away from the next sample.
 
 ## Run time
 
